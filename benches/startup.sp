@@ -2,18 +2,26 @@ startup bench: EN to clock-ready at mid codes (SL 3, TR 16), with the clock-read
 * Prints through benches/startup_post.py: t_ready_us (EN 50 % to RDY 50 %) and ready_err_pct
 * (largest |T_i/T_final - 1| * 100 of the gated clock after RDY; T_final: last 20 periods of 6 us).
 .include $ROOT/netlist/refosc.spice
-.param vdd=1.2
 VDD vdd 0 {vdd}
-VEN en 0 PWL(0 0 10n 0 11n {vdd})
+VEN en_d 0 PWL(0 0 10n 0 11n {vdd})
+REN en_d en 1k
 * mid codes: SL 3 = 011, TR 16 = 10000
-VSL0 sl0 0 {vdd}
-VSL1 sl1 0 {vdd}
-VSL2 sl2 0 0
-VTR0 tr0 0 0
-VTR1 tr1 0 0
-VTR2 tr2 0 0
-VTR3 tr3 0 0
-VTR4 tr4 0 {vdd}
+VSL0 sl0_d 0 {vdd}
+RSL0 sl0_d sl0 1k
+VSL1 sl1_d 0 {vdd}
+RSL1 sl1_d sl1 1k
+VSL2 sl2_d 0 0
+RSL2 sl2_d sl2 1k
+VTR0 tr0_d 0 0
+RTR0 tr0_d tr0 1k
+VTR1 tr1_d 0 0
+RTR1 tr1_d tr1 1k
+VTR2 tr2_d 0 0
+RTR2 tr2_d tr2 1k
+VTR3 tr3_d 0 0
+RTR3 tr3_d tr3 1k
+VTR4 tr4_d 0 {vdd}
+RTR4 tr4_d tr4 1k
 XDUT vdd 0 en sl0 sl1 sl2 tr0 tr1 tr2 tr3 tr4 clk_raw up refosc
 CL clk_raw 0 20f
 * clock-ready counter (rtl/clk_ready.sv, compiled by 'make rtl' to build/clk_ready.vvp)

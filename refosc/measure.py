@@ -122,6 +122,33 @@ def half_windows(t, v, t_start, t_stop, tol_pct=0.05, level=None):
     return f, err
 
 
+def counted(t, v, t_from, n, tol_pct=0.05, level=None, fmin=F_MIN, fmax=F_MAX):
+    """Frequency over the first n whole periods after t_from, and the disagreement of its two halves
+    (n/2 periods each) in %. Returns (f, err_pct, rising-edge times of the n periods).
+
+    Raises MeasureError when the data hold fewer than n whole periods after t_from (truncated), when
+    a period is irregular or the swing dies, when the halves differ by more than tol_pct (not settled)
+    or when f lies outside fmin..fmax."""
+    if n < 4 or n % 2:
+        raise MeasureError(f"a counted window needs an even number of periods, at least 4 (got {n})")
+    tw, vw = window(t, v, t_from, None)
+    per, rise = periods(tw, vw, level)
+    if rise.size < n + 1:
+        raise MeasureError(f"{rise.size - 1} whole periods after {t_from * 1e6:.4g} us, {n} needed: truncated waveform")
+    rise = rise[:n + 1]
+    keep = tw <= rise[-1]
+    _check_alive(tw[keep], vw[keep], rise)
+    h = n // 2
+    f = n / (rise[-1] - rise[0])
+    f1, f2 = h / (rise[h] - rise[0]), h / (rise[-1] - rise[h])
+    if not fmin <= f <= fmax:
+        raise MeasureError(f"frequency {f / 1e6:.4g} MHz is outside {fmin / 1e6:g} to {fmax / 1e6:g} MHz")
+    err = abs(f2 / f1 - 1) * 100
+    if err > tol_pct:
+        raise MeasureError(f"half-windows differ by {err:.3f} % (> {tol_pct} %): not settled")
+    return f, err, rise
+
+
 def mean_over_periods(t, x, rise):
     """Mean of x over the whole periods between the first and last rising edge (trapezoids)."""
     t, x = _arrays(t, x)

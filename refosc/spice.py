@@ -55,15 +55,16 @@ def _dio(process):
 
 
 def model_lines(c, mismatch=False):
-    """The kit's library lines for corner dict c (signoff's form), without .temp or vdd."""
+    """The kit's library lines for corner dict c (signoff's form), without .temp or vdd. With
+    mismatch, every library's mismatch section, as signoff's header for a sample has them."""
     mm = "_mismatch" if mismatch else ""
     m = os.path.expandvars(MODELS)
     return "\n".join([
         f".lib {m}/cornerMOSlv.lib mos_{c['process']}{mm}",
         f".lib {m}/cornerMOShv.lib mos_{c['process']}{mm}",
-        f".lib {m}/cornerRES.lib res_{c['res']}",
-        f".lib {m}/cornerCAP.lib cap_{c['cap']}",
-        f".lib {m}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {m}/cornerRES.lib res_{c['res']}{mm}",
+        f".lib {m}/cornerCAP.lib cap_{c['cap']}{mm}",
+        f".lib {m}/cornerHBT.lib hbt_{c['hbt']}{mm}",
         f".lib {m}/cornerDIO.lib dio_{_dio(c['process'])}",
         f".include {m}/sg13g2_bondpad.lib",
     ])

@@ -16,9 +16,9 @@ def startup_deck(sl, tr, temp, vdd, corner_name):
     title, _, body = text.partition("\n")
     s, t = trim.codes(sl, tr)
     for i, b in enumerate(s):
-        body = re.sub(rf"(?m)^VSL{i} .*$", f"VSL{i} sl{i} 0 {b * vdd:g}", body)
+        body = re.sub(rf"(?m)^VSL{i} .*$", f"VSL{i} sl{i}_d 0 {b * vdd:g}", body)
     for i, b in enumerate(t):
-        body = re.sub(rf"(?m)^VTR{i} .*$", f"VTR{i} tr{i} 0 {b * vdd:g}", body)
+        body = re.sub(rf"(?m)^VTR{i} .*$", f"VTR{i} tr{i}_d 0 {b * vdd:g}", body)
     body = re.sub(r"(?m)^\.param vdd=.*$", "", body).replace(".end\n", "")
     return spice.compose(title, body, temp, vdd, corner_name)
 

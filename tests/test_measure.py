@@ -106,3 +106,23 @@ def test_nan_and_non_monotonic_time_are_refused():
     t2 = t.copy(); t2[100] = t2[99]
     with pytest.raises(MeasureError):
         measure.frequency(t2, v)
+
+
+def test_counted_periods_of_a_known_sine():
+    t, v = sine(f=18.5e6, t_end=1.0e-6)
+    f, err, rise = measure.counted(t, v, 0.2e-6, 8)
+    assert f == pytest.approx(18.5e6, rel=1e-6)
+    assert err < 1e-4 and rise.size == 9 and rise[0] >= 0.2e-6
+
+
+def test_counted_refuses_too_few_periods():
+    t, v = sine(f=20e6, t_end=0.5e-6)
+    with pytest.raises(MeasureError, match="truncated"):
+        measure.counted(t, v, 0.2e-6, 8)
+
+
+def test_counted_refuses_a_drifting_frequency():
+    t = np.linspace(0, 1e-6, 40001)
+    v = 0.475 + 0.475 * np.sin(2 * np.pi * 20e6 * t * (1 + 0.02 * t / 1e-6))   # f rises 4 % over 1 us
+    with pytest.raises(MeasureError, match="not settled"):
+        measure.counted(t, v, 0.2e-6, 8)

@@ -21,7 +21,8 @@ def test_models_of_a_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     text = spice.models_text("fast")
     assert "cornerMOSlv.lib mos_ff" in text and "res_bcs" in text and "hbt_bcs" in text
-    assert "mos_ff_mismatch" in spice.models_text("fast", seed=3)
+    mm = spice.models_text("fast", seed=3)
+    assert all(f"{k}_mismatch" in mm for k in ("mos_ff", "res_bcs", "cap_bcs", "hbt_bcs"))
 
 
 def test_signoff_header_drops_only_temperature_and_supply(tmp_path, monkeypatch):

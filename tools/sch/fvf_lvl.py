@@ -49,12 +49,9 @@ def fvf():
     s.text(-400, -95, "Loop: VR up -> more MF current into D -> less MNC current -> X up -> pass off -> VR down. Miller cap MCC (X to VR, no bias node of its own) splits the poles.")
     X0 = 0
     # bias: IB diode and NMOS mirrors (units w=2u l=2u, 2.5 uA each)
-    s.mos(X0, 0, 'n', 'MN0A', 'IB', 'IB', 'VSS', 'VSS', '2u', '2u', note="W/L 2u/2u NMOS unit, IB diode half: 2.5 uA, V_GS ~0.34 V")
-    s.mos(X0, 120, 'n', 'MN0B', 'IB', 'IB', 'VSS', 'VSS', '2u', '2u', note="IB diode other half (IB = 5 uA in from iref)")
-    s.mos(X0, 240, 'n', 'MNS1', 'DS', 'IB', 'VSS', 'VSS', '2u', '2u', note="sink at DS, 1 of 3 units: 7.5 uA total; V_DS = DS ~0.2 V (V_DSS ~0.1 V)")
+    s.mos(X0, 0, 'n', 'MN0', 'IB', 'IB', 'VSS', 'VSS', '2u', '2u', m=2, note="IB diode, 2 units of W/L 2u/2u (m=2): 2.5 uA each (IB = 5 uA in from iref), V_GS ~0.34 V")
+    s.mos(X0, 240, 'n', 'MNS', 'DS', 'IB', 'VSS', 'VSS', '2u', '2u', m=3, note="sink at DS, 3 units (m=3): 7.5 uA total; V_DS = DS ~0.2 V (V_DSS ~0.1 V)")
     s.mos(X0, 840, 'n', 'MNSC', 'D', 'VCN', 'DS', 'VSS', '1u', '2u', note="sink cascode, 7.5 uA: higher V_GS than MNC so DS sits ~0.15 V under D; D moved the bare sink 0.4 %")
-    s.mos(X0, 360, 'n', 'MNS2', 'DS', 'IB', 'VSS', 'VSS', '2u', '2u', note="sink unit 2")
-    s.mos(X0, 480, 'n', 'MNS3', 'DS', 'IB', 'VSS', 'VSS', '2u', '2u', note="sink unit 3")
     s.mos(X0, 600, 'n', 'MNB', 'NP', 'IB', 'VSS', 'VSS', '2u', '2u', note="2.5 uA into the PMOS bias diode")
     s.mos(X0, 720, 'n', 'MNBC', 'PB', 'VCN', 'NP', 'VSS', '2u', '4u', note="cascode of MNB: PB moves with VDD, MNB's current must not (line)")
     X1 = 700

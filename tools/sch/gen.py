@@ -24,10 +24,12 @@ def sch(ports, devs, notes=(), title=''):
         kind, name, pins, params, note = d
         x0 = 200 + (k % cols) * 500
         y0 = 100 + (k // cols) * 250
+        # params: "w=.. l=.." and optionally "m=N" (a bank of N parallel units as one kit device)
+        nm = '' if ' m=' in f' {params}' else ' m=1'
         if kind == 'nmos':
-            attr = f"name={name} {params} ng=1 m=1 model=sg13_lv_nmos spiceprefix=X"
+            attr = f"name={name} {params} ng=1{nm} model=sg13_lv_nmos spiceprefix=X"
         elif kind == 'pmos':
-            attr = f"name={name} {params} ng=1 m=1 model=sg13_lv_pmos spiceprefix=X"
+            attr = f"name={name} {params} ng=1{nm} model=sg13_lv_pmos spiceprefix=X"
         elif kind == 'npn':
             attr = f"name={name} model=npn13G2 spiceprefix=X Nx=1"
         else:

@@ -35,8 +35,7 @@ s.dev("nmos", "CYB", {"D": "VSS", "G": "YB", "S": "VSS", "B": "VSS"}, "MOS cap ~
 s.dev("pmos", "P5", {"S": "VDD", "G": "SC", "D": "SC", "B": "VDD"}, "diode of the sum mirror, W/L 1/4 of P4: ~0.36 uA", w="0.5u", l="2u")
 s.dev("pmos", "P4", {"S": "VDD", "G": "SC", "D": "P4D", "B": "VDD"}, "sum source, 1u/1u = half an output unit, ~1.4 uA; L=1u keeps the SC gate cap small (SC pole ~5 MHz)", w="1u", l="1u")
 s.dev("pmos", "PC4", {"S": "P4D", "G": "VCP", "D": "YB", "B": "VDD"}, "cascode: same V_DS as the outputs", w="4u", l="0.5u")
-for i in range(2):
-    s.dev("nmos", f"M5D{'AB'[i]}", {"D": "Z", "G": "Z", "S": "VSS", "B": "VSS"}, "Z diode, 2 units of M5: takes I(P3) - Ic(Q3) ~0.87 uA; Ic/I(M5D) ~0.45 keeps the loop gain low (~22 dB; Ic/I(M5D) 2.7 gave 36 dB, PM 17 deg)" if i == 0 else "", w="0.5u", l="2u")
+s.dev("nmos", "M5D", {"D": "Z", "G": "Z", "S": "VSS", "B": "VSS"}, "Z diode, 2 units of M5 (m=2): takes I(P3) - Ic(Q3) ~0.87 uA; Ic/I(M5D) ~0.45 keeps the loop gain low (~22 dB; Ic/I(M5D) 2.7 gave 36 dB, PM 17 deg)", w="0.5u", l="2u", m=2)
 # cascode bias
 s.dev("nmos", "MCB", {"D": "VCP", "G": "Y", "S": "VSS", "B": "VSS"}, "cascode-bias sink, ~0.5 uA (PTAT copy)", w="1.6u", l="2u")
 s.dev("pmos", "PCB", {"S": "PCS", "G": "VCP", "D": "VCP", "B": "VDD"}, "long diode: VCP = VDD - V_SG ~0.45 V at slow; P4|PC4 share VDD - V_BE", w="0.5u", l="24u")
@@ -58,8 +57,7 @@ s.dev("nmos", "MKC", {"D": "VCP", "G": "K", "S": "VSS", "B": "VSS"}, "start: VCP
 s.dev("nmos", "MKS", {"D": "SC", "G": "K", "S": "VSS", "B": "VSS"}, "start: SC low, P4 charges YB (CYB) at tens of uA; 0.15u/1u keeps its leakage (off SC when up, and when EN is low) small", w="0.15u", l="1u")
 # outputs
 for o, d, casc, n in [("IN", "N1", "8u", 2), ("IF", "F1", "8u", 2), ("IOA", "O1", "4u", 1)]:
-    for i in range(n):
-        s.dev("pmos", f"P{o}{i}", {"S": "VDD", "G": "SC", "D": d, "B": "VDD"}, f"output unit 2u/1u (= 2 P4), 2.5 uA; small gate area keeps the SC pole high", w="2u", l="1u")
+    s.dev("pmos", f"P{o}", {"S": "VDD", "G": "SC", "D": d, "B": "VDD"}, f"{n} output unit(s) 2u/1u (m={n}; a unit = 2 P4), 2.5 uA each; small gate area keeps the SC pole high", w="2u", l="1u", m=n)
     s.dev("pmos", f"PC{o}", {"S": d, "G": "VCP", "D": o, "B": "VDD"}, f"output cascode; {o} at ~0.45 V", w=casc, l="1u")
 # enable switches
 s.dev("pmos", "SW1", {"S": "VDD", "G": "EN", "D": "SI", "B": "VDD"}, "EN low: SI to VDD", w="0.5u", l="0.13u")

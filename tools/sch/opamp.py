@@ -11,8 +11,7 @@ g = lambda k: vals[k]
 # bias: IB into NMOS diode, NMOS mirror pulls 2.5 uA out of the PMOS bias diode (2 units)
 d.append(('nmos', 'MNB', P(D='IB', G='IB', S='VSS', B='VSS'), 'w=2u l=2u', 'MNB 2u/2u: IB diode, 2.5 uA in'))
 d.append(('nmos', 'MNB2', P(D='VPB', G='IB', S='VSS', B='VSS'), 'w=2u l=2u', 'MNB2 = MNB: 2.5 uA out of the PMOS bias diode'))
-d.append(('pmos', 'MPB0', P(S='VDD', G='VPB', D='VPB', B='VDD'), 'w=2u l=2u', 'MPB0,1 2u/2u: PMOS bias diode, 2 units of 1.25 uA, VPB ~0.68 V'))
-d.append(('pmos', 'MPB1', P(S='VDD', G='VPB', D='VPB', B='VDD'), 'w=2u l=2u', ''))
+d.append(('pmos', 'MPB', P(S='VDD', G='VPB', D='VPB', B='VDD'), 'w=2u l=2u m=2', 'MPB 2 x 2u/2u (m=2): PMOS bias diode, 2 units of 1.25 uA, VPB ~0.68 V'))
 # tail and pair
 for i in range(int(g('NT'))):
     d.append(('pmos', f'MT{i}', P(S='VDD', G='VPB', D='NS', B='VDD'), 'w=2u l=2u', 'MT 2u/2u: tail, 1.25 uA (half the 2-unit bias diode); NS ~0.77 V'))
@@ -22,12 +21,10 @@ d.append(('nmos', 'ML1', P(D='NY', G='NY', S='VSS', B='VSS'), g('WL'), 'ML1 2u/1
 d.append(('nmos', 'ML2', P(D='NX', G='NY', S='VSS', B='VSS'), g('WL'), 'ML2 2u/12u: mirror load; NX first-stage output ~0.34 V'))
 # second stage
 d.append(('nmos', 'M6', P(D='OUT', G='NX', S='VSS', B='VSS'), g('W6'), 'M6 6.5u/2u: second stage, 10 uA; W set for V_GS6 = V_NY (zero systematic offset); gm2 sets p2 = gm2/C_L'))
-for i in range(int(g('N7'))):
-    d.append(('pmos', f'M7{i}', P(S='VDD', G='VPB', D='OUT', B='VDD'), 'w=2u l=2u', 'M7 unit 2u/2u: second-stage load, 8 x 1.25 uA = 10 uA'))
+d.append(('pmos', 'M7', P(S='VDD', G='VPB', D='OUT', B='VDD'), f"w=2u l=2u m={g('N7')}", 'M7 8 units of 2u/2u (m=8): second-stage load, 8 x 1.25 uA = 10 uA'))
 # Miller: Rz in series with a PMOS depletion cap (gate on the X side, well on OUT)
 d.append(('res', 'RZ', P(P='NX', M='NZ'), g('RZ'), 'RZ w=0.5u l=40u, ~20 k: nulling resistor, moves the Miller zero into the LHP'))
-for i in range(int(g('NC'))):
-    d.append(('pmos', f'MC{i}', P(S='OUT', G='NZ', D='OUT', B='OUT'), g('WC'), 'MC 10u/10u x4: Miller cap ~1 pF, PMOS gate on NZ, well on OUT; V_GB ~0 (depletion, ~2.5 fF/um2): UGF 2.1 MHz, PM 71 deg'))
+d.append(('pmos', 'MC', P(S='OUT', G='NZ', D='OUT', B='OUT'), g('WC') + f" m={g('NC')}", 'MC 10u/10u x4 (m=4): Miller cap ~1 pF, PMOS gate on NZ, well on OUT; V_GB ~0 (depletion, ~2.5 fF/um2): UGF 2.1 MHz, PM 71 deg'))
 # enable
 d.append(('pmos', 'MINP', P(S='VDD', G='EN', D='ENB', B='VDD'), 'w=0.5u l=0.13u', 'inverter EN -> ENB'))
 d.append(('nmos', 'MINN', P(D='ENB', G='EN', S='VSS', B='VSS'), 'w=0.5u l=0.13u', ''))

@@ -20,12 +20,10 @@ d.append(('nmos', 'MENQ', P(D='NQ1', G='ENB', S='VSS', B='VSS'), 'w=0.5u l=0.13u
 d.append(('pmos', 'MINP', P(S='VDD', G='EN', D='ENB', B='VDD'), 'w=0.5u l=0.13u', 'inverter EN -> ENB'))
 d.append(('nmos', 'MINN', P(D='ENB', G='EN', S='VSS', B='VSS'), 'w=0.5u l=0.13u', ''))
 # --- V_PT branch: 3 units into RPT
-for i in range(3):
-    d.append(('pmos', f'MPT{i}', P(S='VDD', G='SP', D='PT', B='VDD'), U, f'MPT{i} unit: V_PT branch, 3 x 2.55 uA'))
+d.append(('pmos', 'MPT', P(S='VDD', G='SP', D='PT', B='VDD'), U + ' m=3', 'MPT 3 units (m=3): V_PT branch, 3 x 2.55 uA'))
 d.append(('res', 'RPT', P(P='PT', M='VSS'), 'w=0.5u l=RPTL', 'RPT w=0.5u l=RPTL, ~45 k: V_PT = 7.66 uA x 45 k = 0.351 V at 27 C, +1.21 mV/K unloaded; source resistance of the PTAT end of the loop'))
 # --- V_CT branch: Q3 diode with divider
-for i in range(2):
-    d.append(('pmos', f'MCT{i}', P(S='VDD', G='SP', D='NQ3', B='VDD'), U, 'MCT0, MCT1 units: Q3 branch 5.1 uA (3.4 uA to the divider, so that R_CT is ~54 k), NQ3 ~0.68 V' if i == 0 else ''))
+d.append(('pmos', 'MCT', P(S='VDD', G='SP', D='NQ3', B='VDD'), U + ' m=2', 'MCT 2 units (m=2): Q3 branch 5.1 uA (3.4 uA to the divider, so that R_CT is ~54 k), NQ3 ~0.68 V'))
 d.append(('npn', 'Q3', P(C='NQ3', B='NQ3', E='VSS', S='VSS'), '', 'Q3 Nx=1: diode at ~1.7 uA, V_BE3 ~0.68 V at 27 C'))
 d.append(('res', 'RA', P(P='NQ3', M='CT'), 'w=0.5u l=RAL', 'RA w=0.5u l=RAL, ~97 k: divider top'))
 d.append(('res', 'RB', P(P='CT', M='VSS'), 'w=0.5u l=RBL', 'RB w=0.5u l=RBL, ~103 k: V_CT = 0.516 V_BE3 = V_PT at 27 C (the pivot: no string current at 27 C)'))

@@ -20,9 +20,9 @@ class Sch:
         self.n += 1
         x, y = 300 + 420 * col, 100 + 200 * row
         if kind == "nmos":
-            a = f"name={name} l={attrs['l']} w={attrs['w']} ng={attrs.get('ng', 1)} m=1 model=sg13_lv_nmos spiceprefix=X"
+            a = f"name={name} l={attrs['l']} w={attrs['w']} ng={attrs.get('ng', 1)} m={attrs.get('m', 1)} model=sg13_lv_nmos spiceprefix=X"
         elif kind == "pmos":
-            a = f"name={name} l={attrs['l']} w={attrs['w']} ng={attrs.get('ng', 1)} m=1 model=sg13_lv_pmos spiceprefix=X"
+            a = f"name={name} l={attrs['l']} w={attrs['w']} ng={attrs.get('ng', 1)} m={attrs.get('m', 1)} model=sg13_lv_pmos spiceprefix=X"
         elif kind == "npn":
             a = f"name={name} model=npn13G2 spiceprefix=X Nx=1"
         else:

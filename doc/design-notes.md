@@ -53,6 +53,28 @@ commit named in signoff/pending.
 - **HBT self-heating.** The kit's npn13G2 has selft = 1 by default (a thermal node); `make netlist`
   sets selft = 0 on every instance, since the kit's symbol has no such attribute.
 
+- **Runs from their own operating point (CI cost).** The chained runs (each from the saved final
+  state of the run before it, 0.3 to 0.7 us of resettling, and 2.4 us from EN low for the first)
+  made a mismatch sample cost about 17 runs of 10 s. Each run now starts from its own operating
+  point (EN high at DC, one ring node held at 0 V by .ic): the level-sensitive start-up leaves the
+  live state as the operating point that ngspice finds with no nodeset (typ: V_R 0.9355 V, V_BN
+  0.4039 V, V_REF 0.3507 V with and without a nodeset from a running state). After the release the
+  periods lie within 0.05 % of the final ones from 0.15 us and within 0.02 % from 0.25 us at typ,
+  slow (-20 C, 1.14 V, SL 7, TR 31) and fast (85 C, 1.26 V, SL 0 and 7, TR 0); eight periods are
+  then counted. The code searches interpolate instead of bisecting (f is close to linear in TR,
+  the chord in SL). Against the chained method on the same netlists at typ (`python3 -m refosc.trim
+  --quick --corner typ`, the chained one from the commit before this change): both choose SL 2,
+  TR 19; drift 0.596 % (chained, 17 runs) and 0.597 % (operating point, 12 runs); each of the eight
+  temperatures agrees within 0.006 %.
+- **The pd and startup decks overrode the corner's supply.** Both held `.param vdd=1.2`, which
+  ngspice read after signoff's `.param vdd=...` and kept (the last definition wins): the pd bench at
+  fast ran at 1.2 V rather than 1.26 V, the startup bench at slow at 1.2 V rather than 1.14 V. Fix:
+  the decks take vdd from the header alone.
+- **Banks of parallel units as one kit device.** Thirty MOS units that only ever sit in parallel
+  (the ring's starving pairs, the opamp's load bank and Miller bank, mirror banks in ptat_gen,
+  iref and fvf_reg) are now one kit device each with m = N: the kit scales a device's mismatch by
+  1/sqrt(m w l), so the statistics are those of the bank, and an m = 2 device carries exactly the
+  current of two units (25.30 uA both, w=2u l=2u at V_GS 0.5 V, tt). 263 MOS became 233.
 - **Curvature target of the slope choice.** The first trim at typ aimed the 27→85 C chord at 0
   (c = 0) and left 1.31 % of drift, all at −20 C: the trimmed f(T) has b = −2.48 ppm/K² (fit_b of
   `python3 -m refosc.trim --quick --corner typ`, commit "Trap at reltol 5e-4; one tighter rerun on
