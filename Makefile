@@ -22,13 +22,10 @@ netlist:
 typ: deps rtl
 	$(PYTHON) -m refosc.typ --corner typ
 
-# One corner (CORNER=typ|slow|fast|sf|fs, TEMP = start-up temperature), or all five.
+# One corner (CORNER=typ|slow|fast|sf|fs, TEMP = start-up temperature), or all five corners and
+# the 30 fixed-seed mismatch samples at typ, JOBS at a time (default: every core).
 corners: deps rtl
-ifeq ($(CORNER),)
-	for c in typ slow fast sf fs; do $(PYTHON) -m refosc.typ --full --corner $$c || exit 1; done
-else
-	$(PYTHON) -m refosc.typ --full --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
-endif
+	$(PYTHON) -m refosc.corners $(if $(CORNER),--corner $(CORNER)) $(if $(TEMP),--temp $(TEMP)) $(if $(JOBS),--jobs $(JOBS))
 
 logic:
 	bash benches/logic/run.sh

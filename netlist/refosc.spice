@@ -15,4 +15,14 @@ XOA VDD VSS EN IOA VBPU VBP VBP opamp
 XRG VDD VSS EN IF VREF VR fvf_reg
 XRC VR VSS VBP IBN RING ring_core
 XLS VDD VR VSS EN RING CLK_RAW lvl_shift
+* Wire loads between the blocks, estimates until the top level is drawn: about 100 um of route
+* from block to block, at 0.1 fF/um (the kit's Magic extraction rules for Metal2: 18 aF/um2 of
+* area, 35 aF/um of fringe per edge and 41 aF/um to a neighbour at minimum space, for a 0.2 um
+* line with a neighbour on one side). V_R is a 2 um Metal3 rail (12 aF/um2, 31 aF/um per edge).
+* Wires inside the ring core are ring_core's own.
+CWREF VREF VSS 10f
+CWBPU VBPU VSS 5f
+CWBP VBP VSS 10f
+CWBN IBN VSS 10f
+CWR VR VSS 10f
 .ends refosc

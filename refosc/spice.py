@@ -32,6 +32,14 @@ class SimError(RuntimeError):
     """A simulation that did not give a trustworthy result."""
 
 
+_CPU = [0.0]      # CPU seconds of every ngspice run of this process, failed ones too
+
+
+def cpu_total():
+    """CPU seconds (user + system) of all ngspice runs made by this process so far."""
+    return _CPU[0]
+
+
 def corners():
     """Corners of the specification, by name, as dicts (process, vdd, temp, res, cap, hbt)."""
     with open(LIMITS, "rb") as f:
@@ -137,6 +145,7 @@ def run(deck, folder):
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, env=env)
         _, status, usage = os.wait4(proc.pid, 0)
     cpu = usage.ru_utime + usage.ru_stime
+    _CPU[0] += cpu
     text = (folder / "run.log").read_text(errors="replace")
     code = os.waitstatus_to_exitcode(status)
     bad = bad_lines(text)

@@ -34,9 +34,10 @@ TEMPS = [-20, -5, 10, 27, 40, 55, 70, 85]
 # The supply row: f is monotonic in VDD over 1.14..1.26 V, so its ends and 1.20 V give the swing.
 VDDS = [1.14, 1.20, 1.26]
 # From the operating point the ring starts at once; the regulator and the opamp take up its load in
-# about 0.3 us, and the periods after 0.25 us lie within 0.02 % of the final ones at typ, slow
-# (-20 C, 1.14 V) and fast (85 C, 1.26 V), SL 0 and 7 (design notes, "Benches and measurement").
-T_SETTLE, N_PERIODS = 0.25e-6, 8
+# about 0.3 us. Six periods counted from 0.2 us give f within 0.008 % of the settled f (periods after
+# 0.8 us) at fast (-20 C and 85 C, 1.26 V) and slow (-20 C, 1.14 V; 85 C, 1.2 V), SL 0 and 7
+# (design notes, "Benches and measurement").
+T_SETTLE, N_PERIODS = 0.2e-6, 6
 SETTLE_TOL_PCT = 0.05
 # A run that starts over from EN low settles for T_EN first (start-up, then V_R and V_BP).
 T_EN = 2.0e-6
@@ -95,20 +96,22 @@ def pin_lines(sl, tr, vdd, en=None):
     return "\n".join(lines)
 
 
-def deck_body(sl, tr, vdd, stop, from_en=False):
+def deck_body(sl, tr, vdd, stop, from_en=False, top="refosc", saves=()):
     """One run: from its operating point (one ring node held at 0 V, released at t = 0) or, with
-    from_en, from EN low with EN rising at 5 ns."""
+    from_en, from EN low with EN rising at 5 ns. top: the subcircuit of the whole circuit (a bench
+    may give its own copy with probes); saves: vectors to save besides the trim's."""
     en = f"PWL(0 0 5n 0 6n {vdd:g})" if from_en else None
     t_from = T_EN if from_en else T_SETTLE
     ic = "" if from_en else ".ic v(xdut.ring)=0"
+    save = " ".join(dict.fromkeys(["v(xdut.ring)", "i(vdd)", *BANDS, *saves]))
     return f"""
 VDD vdd 0 {vdd:g}
 {pin_lines(sl, tr, vdd, en)}
-XDUT vdd 0 en sl0 sl1 sl2 tr0 tr1 tr2 tr3 tr4 clk_raw up refosc
+XDUT vdd 0 en sl0 sl1 sl2 tr0 tr1 tr2 tr3 tr4 clk_raw up {top}
 CL clk_raw 0 20f
 {ic}
 {METHOD}
-.save v(xdut.ring) i(vdd) {' '.join(BANDS)}
+.save {save}
 .control
 set filetype=binary
 tran 0.1n {stop:.4g} {t_from - 20e-9:.4g} 0.5n
@@ -177,13 +180,20 @@ class Trimmer:
         self.log = log
         self.results = []
 
+    # window means to report besides the bands: {key: saved vector}; a bench's runner adds its own
+    MEANS = {}
+
+    def deck(self, sl, tr, temp, vdd, stop, from_en):
+        """The whole deck of one run (a bench's runner may compose its own top level)."""
+        return spice.compose("refosc trim run", deck_body(sl, tr, vdd, stop, from_en, saves=self.MEANS.values()),
+                             temp, vdd, self.name, self.seed)
+
     def _attempt(self, sl, tr, temp, vdd, from_en, folder, periods_factor=1.0):
         """One simulation, with the integration fallbacks; returns (Result) or raises."""
         t_from = T_EN if from_en else T_SETTLE
         # the window holds N_PERIODS whole periods if f is at most 6 % below the last run's
         stop = t_from + (N_PERIODS + 1) / self.f_est * 1.06 * periods_factor
-        deck = spice.compose("refosc trim run", deck_body(sl, tr, vdd, stop, from_en), temp, vdd,
-                             self.name, self.seed)
+        deck = self.deck(sl, tr, temp, vdd, stop, from_en)
         where = f"SL {sl} TR {tr} {temp:g} C {vdd:g} V"
         cpu = 0.0
         for k in range(len(FALLBACKS) + 1):
@@ -219,6 +229,8 @@ class Trimmer:
             if not lo <= m <= hi:
                 raise measure.MeasureError(f"{node} = {m:.4f} V is outside its band {lo}..{hi} V "
                                            "(a core is not up: D9)")
+        for key, vec in self.MEANS.items():
+            bands[key] = measure.mean_over_periods(t, d[vec], rise)
         return Result(f, idd, err, cpu, bands, stop * 1e6)
 
     def sim(self, sl, tr, temp, vdd=1.2):
@@ -356,6 +368,8 @@ def main(argv=None):
     except (spice.SimError, measure.MeasureError, ValueError) as e:
         print(f"trim: error: {e}", file=sys.stderr)
         return 1
+    finally:
+        print(f"cpu_s = {spice.cpu_total():.1f}", flush=True)     # every ngspice run, failed ones too
     return 0
 
 

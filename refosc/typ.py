@@ -28,6 +28,7 @@ def main(argv=None):
     ap.add_argument("--corner", default="typ")
     ap.add_argument("--temp", type=float, default=None, help="temperature of the start-up run (default: corner's)")
     ap.add_argument("--full", action="store_true", help="full 32-code R1 sweep and supply sweeps")
+    ap.add_argument("--tables", default="", help="TR codes (comma-separated) at which to print the SL tables")
     a = ap.parse_args(argv)
     c = spice.corner(a.corner)
     out = ROOT / "build" / "runs" / f"{a.corner}"
@@ -40,7 +41,8 @@ def main(argv=None):
         print(line, flush=True)
         k, _, v = line.partition(" = ")
         figures[k] = v
-    res = trim.trim(a.corner, c, None, out / "trim", full=a.full, tables=False, emit=emit)
+    tables = [int(x) for x in a.tables.split(",") if x.strip()]
+    res = trim.trim(a.corner, c, None, out / "trim", full=a.full, tables=tables, emit=emit)
     temp = c["temp"] if a.temp is None else a.temp
     deck = startup_deck(res["sl"], res["tr"], temp, c["vdd"], a.corner)
     folder = out / "startup"

@@ -55,3 +55,9 @@ def test_a_broken_deck_raises(tmp_path, monkeypatch):
     deck = "broken\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprnt v(a)\n.endc\n.end\n"
     with pytest.raises(spice.SimError):
         spice.run(deck, tmp_path / "run")
+
+
+def test_make_corners_refuses_an_unknown_corner(capsys):
+    from refosc import corners
+    assert corners.main(["--corner", "nokit"]) == 2
+    assert "unknown corner 'nokit'" in capsys.readouterr().err

@@ -1,5 +1,6 @@
 """CPU seconds per bench of a signoff run, from the logs it leaves: ngspice's analysis time (one
-thread) for decks, and the runs x cpu_s_per_run that the command benches print."""
+thread) for decks, and the cpu_s that the command benches print (the CPU of all their ngspice runs,
+failed ones too; older logs: runs x cpu_s_per_run)."""
 import re
 import sys
 from collections import defaultdict
@@ -18,13 +19,21 @@ def main(out):
                 text = log.read_text(errors="replace")
                 for x in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text):
                     cpu[bench.name] += float(x)
+                total = re.findall(r"(?m)^cpu_s = ([0-9.eE+-]+)", text)
                 n = re.findall(r"(?m)^runs = (\d+)", text)
                 per = re.findall(r"(?m)^cpu_s_per_run = ([0-9.eE+-]+)", text)
-                if n and per:
+                if total:
+                    cpu[bench.name] += float(total[-1])
+                elif n and per:
                     cpu[bench.name] += int(n[-1]) * float(per[-1])
             runs[bench.name] += 1
+    if not runs:
+        print(f"cpu_report: no bench runs under {spec}", file=sys.stderr)
+        return 1
     for name in sorted(runs):
         print(f"ci: bench {name}: {runs[name]} corner/sample runs, {cpu[name]:.0f} s CPU")
+    # the figure that CI's budget holds (at most 7,200 s over all benches: two cores in an hour)
+    print(f"ci: CPU seconds summed over all benches = {sum(cpu.values()):.0f}")
     return 0
 
 

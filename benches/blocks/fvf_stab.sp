@@ -6,13 +6,13 @@ fvf_stab: fvf_reg loop gain at the pass gate (Tian double injection) at 0, 20 an
 vddb vdd 0 {vdd}
 vib vibs 0 {vdd}
 ven en 0 {vdd}
-vref vref 0 0.35
+vref vref 0 0.3625
 iib vibs ib 5u
 x1 vdd 0 en ib vref vr fvf_reg
 iprb 0 x1.x dc 0 ac 0
 il vr 0 {iload}
 cring vr vbp 1p
-vbp vbp 0 0.35
+vbp vbp 0 0.3625
 .param iload=20u
 .options method=gear reltol=1e-4
 .control

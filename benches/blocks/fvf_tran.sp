@@ -1,16 +1,16 @@
 fvf_tran: fvf_reg start-up after EN, overshoot and settling of VR to 0.3 mV
-* EN rises at 5 ns. The bias arrives late as in the whole circuit: VREF ramps 0 -> 0.35 V from 50 to
+* EN rises at 5 ns. The bias arrives late as in the whole circuit: VREF ramps 0 -> 0.3625 V from 50 to
 * 250 ns and the 5 uA into IB from 100 to 500 ns (iref comes up after the start-up kick). Load: the
 * ring's ~6.4 uA mean from VR (it follows I_N, so it ramps with IB) and its ~1 pF from VR to VBP.
 vddb vdd 0 {vdd}
 vib vibs 0 {vdd}
 ven en 0 pwl(0 0 5n 0 6n {vdd})
-vref vref 0 pwl(0 0 50n 0 250n 0.35)
+vref vref 0 pwl(0 0 50n 0 250n 0.3625)
 iib vibs ib pwl(0 0 100n 0 500n 5u)
 x1 vdd 0 en ib vref vr fvf_reg
 il vr 0 pwl(0 0 100n 0 500n {iload})
 cring vr vbp 1p
-vbp vbp 0 pwl(0 0 50n 0 250n 0.35)
+vbp vbp 0 pwl(0 0 50n 0 250n 0.3625)
 .param iload=6.4u
 .options method=gear reltol=1e-4
 .save v(vr) v(x1.x) i(vddb)

@@ -14,7 +14,7 @@ X1 vdd 0 en ib inp out out opamp
 .save @n.x1.xmi1.nsg13_lv_pmos[vds] @n.x1.xmi1.nsg13_lv_pmos[vdss]
 .save @n.x1.xml2.nsg13_lv_nmos[vds] @n.x1.xml2.nsg13_lv_nmos[vdss]
 .save @n.x1.xm6.nsg13_lv_nmos[vds] @n.x1.xm6.nsg13_lv_nmos[vdss]
-.save @n.x1.xm70.nsg13_lv_pmos[vds] @n.x1.xm70.nsg13_lv_pmos[vdss]
+.save @n.x1.xm7.nsg13_lv_pmos[vds] @n.x1.xm7.nsg13_lv_pmos[vdss]
 .control
 setplot const
 * input range at the run's corner: 0.29 .. 0.42 V in 10 mV steps (index 7 = 0.36 V)
@@ -29,7 +29,7 @@ let mi = (dc1.@n.x1.xmi2.nsg13_lv_pmos[vds] - dc1.@n.x1.xmi2.nsg13_lv_pmos[vdss]
 let mi1 = (dc1.@n.x1.xmi1.nsg13_lv_pmos[vds] - dc1.@n.x1.xmi1.nsg13_lv_pmos[vdss]) * 1000
 let ml = (dc1.@n.x1.xml2.nsg13_lv_nmos[vds] - dc1.@n.x1.xml2.nsg13_lv_nmos[vdss]) * 1000
 let m6 = (dc1.@n.x1.xm6.nsg13_lv_nmos[vds] - dc1.@n.x1.xm6.nsg13_lv_nmos[vdss]) * 1000
-let m7 = (dc1.@n.x1.xm70.nsg13_lv_pmos[vds] - dc1.@n.x1.xm70.nsg13_lv_pmos[vdss]) * 1000
+let m7 = (dc1.@n.x1.xm7.nsg13_lv_pmos[vds] - dc1.@n.x1.xm7.nsg13_lv_pmos[vdss]) * 1000
 let margin_tail_mv = vecmin(mt)
 let margin_pair_mv = vecmin(mi)
 let margin_pair1_mv = vecmin(mi1)

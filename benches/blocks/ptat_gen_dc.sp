@@ -11,8 +11,8 @@ X1 vdd 0 en sl0 sl1 sl2 sp vref vbpu ptat_gen
 .options method=gear reltol=1e-4 itl1=1000
 .save v(vdd) v(vref) v(vbpu) v(sp) v(x1.ne) v(x1.pt) v(x1.ct) i(vdd)
 .save @n.x1.xm1.nsg13_lv_pmos[ids] @n.x1.xm1.nsg13_lv_pmos[vds] @n.x1.xm1.nsg13_lv_pmos[vdss]
-.save @n.x1.xmct0.nsg13_lv_pmos[vds] @n.x1.xmct0.nsg13_lv_pmos[vdss]
-.save @n.x1.xmpt0.nsg13_lv_pmos[vds] @n.x1.xmpt0.nsg13_lv_pmos[vdss]
+.save @n.x1.xmct.nsg13_lv_pmos[vds] @n.x1.xmct.nsg13_lv_pmos[vdss]
+.save @n.x1.xmpt.nsg13_lv_pmos[vds] @n.x1.xmpt.nsg13_lv_pmos[vdss]
 .control
 * figure vectors live in the const plot, so they outlive each sweep's own plot
 setplot const
@@ -40,8 +40,8 @@ while c < 8
     let vpt = dc1.x1.pt
     let vct = dc1.x1.ct
     let m_m1 = (dc1.@n.x1.xm1.nsg13_lv_pmos[vds] - dc1.@n.x1.xm1.nsg13_lv_pmos[vdss]) * 1000
-    let m_mct = (dc1.@n.x1.xmct0.nsg13_lv_pmos[vds] - dc1.@n.x1.xmct0.nsg13_lv_pmos[vdss]) * 1000
-    let m_mpt = (dc1.@n.x1.xmpt0.nsg13_lv_pmos[vds] - dc1.@n.x1.xmpt0.nsg13_lv_pmos[vdss]) * 1000
+    let m_mct = (dc1.@n.x1.xmct.nsg13_lv_pmos[vds] - dc1.@n.x1.xmct.nsg13_lv_pmos[vdss]) * 1000
+    let m_mpt = (dc1.@n.x1.xmpt.nsg13_lv_pmos[vds] - dc1.@n.x1.xmpt.nsg13_lv_pmos[vdss]) * 1000
     let vce8 = (dc1.sp - dc1.x1.ne) * 1000
     let c = 1
     continue

@@ -42,34 +42,32 @@ def fvf():
     s = Sch()
     for k, n in (('iopin', 'VDD'), ('iopin', 'VSS'), ('ipin', 'EN'), ('iopin', 'IB'), ('ipin', 'VREF'), ('iopin', 'VR')):
         s.pin(k, n)
-    s.text(-400, -200, "fvf_reg: folded flipped-voltage follower for the ring rail. V_R = V_REF + V_SG,F(I_F), ~0.925 V at typ.")
-    s.text(-400, -170, "Why folded: X = VDD - V_SG,pass spans 0.5..1.0 V over corners and load; a PMOS cascode under MF needs X < ~0.65 V,")
-    s.text(-400, -145, "so MF's drain D is held at VCN - V_GS(MNC) ~ 0.37 V by the common-gate MNC and X rides on top (any X from ~0.35 V to VDD - 0.15 V).")
-    s.text(-400, -120, "Currents (typ): IB 5 uA in; sink 7.5 uA at D = I_F 5 uA (MF) + 2.5 uA (MNC from MPT); PMOS bias 2.5 uA; VCN 2.5 uA; PC 1.25 uA. VDD: ~13 uA.")
+    s.text(-400, -200, "fvf_reg: folded flipped-voltage follower for the ring rail. V_R = V_REF + V_SG,F(I_F), ~0.95 V at typ, 27 C, trimmed codes.")
+    s.text(-400, -170, "Why folded: X = VDD - V_SG,pass spans 0.6..1.0 V over corners and load; a PMOS cascode under MF needs X < ~0.65 V,")
+    s.text(-400, -145, "so MF's drain D is held at VCN - V_GS(MNC) ~ 0.19..0.27 V by the common-gate MNC and X rides on top (any X from ~0.35 V to VDD - 0.15 V).")
+    s.text(-400, -120, "Currents (typ): IB 5 uA in; sink 7.5 uA at D = I_F 5 uA (MF) + 2.5 uA (MNC from MPT); PMOS bias 2.5 uA; VCN ~2.5 uA; PC 1.25 uA. VDD: ~13 uA.")
     s.text(-400, -95, "Loop: VR up -> more MF current into D -> less MNC current -> X up -> pass off -> VR down. Miller cap MCC (X to VR, no bias node of its own) splits the poles.")
+    s.text(-400, -70, "Line (VDD 1.14 -> 1.26 V): X and PB follow VDD; VCN, D and NP must not. No stacked cascode fits under VCN at 1.14 V (design notes), so the NMOS units and MPV are long instead.")
     X0 = 0
-    # bias: IB diode and NMOS mirrors (units w=2u l=2u, 2.5 uA each)
-    s.mos(X0, 0, 'n', 'MN0', 'IB', 'IB', 'VSS', 'VSS', '2u', '2u', m=2, note="IB diode, 2 units of W/L 2u/2u (m=2): 2.5 uA each (IB = 5 uA in from iref), V_GS ~0.34 V")
-    s.mos(X0, 240, 'n', 'MNS', 'DS', 'IB', 'VSS', 'VSS', '2u', '2u', m=3, note="sink at DS, 3 units (m=3): 7.5 uA total; V_DS = DS ~0.2 V (V_DSS ~0.1 V)")
-    s.mos(X0, 840, 'n', 'MNSC', 'D', 'VCN', 'DS', 'VSS', '1u', '2u', note="sink cascode, 7.5 uA: higher V_GS than MNC so DS sits ~0.15 V under D; D moved the bare sink 0.4 %")
-    s.mos(X0, 600, 'n', 'MNB', 'NP', 'IB', 'VSS', 'VSS', '2u', '2u', note="2.5 uA into the PMOS bias diode")
-    s.mos(X0, 720, 'n', 'MNBC', 'PB', 'VCN', 'NP', 'VSS', '2u', '4u', note="cascode of MNB: PB moves with VDD, MNB's current must not (line)")
+    # bias: IB diode and NMOS mirrors (units w=4u l=4u, 2.5 uA each)
+    s.mos(X0, 0, 'n', 'MN0', 'IB', 'IB', 'VSS', 'VSS', '4u', '4u', m=2, note="IB diode, 2 units of W/L 4u/4u (m=2): 2.5 uA each (IB = 5 uA in from iref). L 4u (was 2u): halves the units' output conductance, which turned D's and NP's line into sink and bias current")
+    s.mos(X0, 240, 'n', 'MNS', 'D', 'IB', 'VSS', 'VSS', '4u', '4u', m=3, note="sink at D, 3 units (m=3): 7.5 uA = I_F (MF) + 2.5 uA (MNC); V_DS = D ~0.195 V at slow, V_DSS 0.13 V: 62 mV margin at slow, -20 C, 1.14 V. No cascode: the old one (gate VCN) sat 100 mV in triode at every corner, its V_GS over MNC's can never exceed its own V_DSS")
+    s.mos(X0, 600, 'n', 'MNB', 'NP', 'IB', 'VSS', 'VSS', '4u', '4u', note="2.5 uA into the PMOS bias diode")
+    s.mos(X0, 720, 'n', 'MNBC', 'PB', 'VCN', 'NP', 'VSS', '4u', '8u', note="cascode of MNB: PB moves with VDD, MNB's current must not (line). 4u/8u (was 2u/4u): NP = VCN - 0.42 V leaves MNB 80 mV, MNBC 157 mV at slow; the old one was 90 mV in triode at fast, 85 C")
     X1 = 700
-    s.mos(X0, 960, 'n', 'MNSE', 'DS', 'ENB', 'VSS', 'VSS', '0.3u', '0.2u', note="DS held low when off")
-    s.mos(X1, 0, 'p', 'MPD', 'PB', 'PB', 'VDD', 'VDD', '2u', '2u', note="PMOS unit diode W/L 2u/2u, 2.5 uA, V_SG ~0.58 V")
+    s.mos(X1, 0, 'p', 'MPD', 'PB', 'PB', 'VDD', 'VDD', '2u', '2u', note="PMOS unit diode W/L 2u/2u, 2.5 uA, V_SG ~0.58 V; kept narrow so PB stays under VCN + V_TN (start switch MNSK off)")
     s.mos(X1, 120, 'p', 'MPT', 'X', 'PB', 'VDD', 'VDD', '2u', '2u', note="top source at X, 2.5 uA; V_SD = V_SG,pass (tracks VDD with X)")
-    s.mos(X1, 240, 'p', 'MPV', 'VC2', 'PB', 'VDD', 'VDD', '2u', '2u', note="2.5 uA into the VCN diode")
-    s.mos(X1, 840, 'p', 'MPVC', 'VCN', 'PC', 'VC2', 'VC2', '4u', '1u', note="cascode of MPV, gate PC = VDD - ~0.8 V: keeps V_SD of MPV constant; VCN moved 3-4 mV over 1.14-1.26 V without it")
-    s.mos(X1, 960, 'p', 'MPW', 'PC', 'PC', 'VDD', 'VDD', '0.5u', '8u', note="weak diode 0.5u/8u at 1.25 uA: PC ~VDD - 0.8 V (cascode gate)")
-    s.mos(X0, 1080, 'n', 'MNW', 'PC', 'IB', 'VSS', 'VSS', '1u', '2u', note="1.25 uA (half unit) into MPW")
+    s.mos(X1, 240, 'p', 'MPV', 'VCN', 'PB', 'VDD', 'VDD', '6u', '6u', note="~2.5 uA into the VCN diode, W/L 6u/6u: long L for output resistance instead of a cascode (the cascode MPVC never fitted above VCN: 150-300 mV in triode); VCN moves 0.7-1.4 mV over 1.14-1.26 V")
+    s.mos(X1, 960, 'p', 'MPW', 'PC', 'PC', 'VDD', 'VDD', '0.5u', '8u', note="weak diode 0.5u/8u at 1.25 uA: PC ~VDD - 0.95 V, gate of the start path MPS")
+    s.mos(X0, 1080, 'n', 'MNW', 'PC', 'IB', 'VSS', 'VSS', '2u', '4u', note="1.25 uA (half unit) into MPW")
     s.mos(X1, 1080, 'p', 'MPS', 'SK', 'PC', 'VDD', 'VDD', '0.5u', '8u', note="start path: copy of MPW, ~1.25 uA into the VCN diode. VCN and PB bias each other through MNBC and MPV; without it the whole-circuit start-up from EN low rested at VCN = 0, PB off, VR = VDD")
-    s.mos(X1, 1200, 'n', 'MNSK', 'VCN', 'PB', 'SK', 'VSS', '0.3u', '0.5u', note="start path switch: on while PB is near VDD (bias down), off once PB = VDD - V_SG,MPD sits under VCN + V_TN. MPS's VDD-dependent 1.25 uA left in VCN cost 1.4 mV of line and put MNBC 31 mV into triode")
-    s.mos(X1, 360, 'n', 'MNV', 'VCN', 'VCN', 'VSS', 'VSS', '0.5u', LNV, note=f"W/L 0.5u/{LNV} diode, 2.5 uA: VCN ~0.75 V, D = VCN - V_GS,MNC ~0.37 V, DS = VCN - V_GS,MNSC ~0.2 V")
-    s.mos(X1, 480, 'n', 'MNC', 'X', 'VCN', 'D', 'VSS', '2u', '4u', note="common gate 2u/4u, 2.5 uA: long L so D does not follow X (0.5u gave 0.57 mV of line); narrow: 16u leaked 0.2 uA off at fast")
-    s.mos(X1, 600, 'p', 'MF', 'D', 'VREF', 'VR', 'VR', '2u', '1u', note="follower W/L 2u/1u exactly (ring starving PMOS = 2 units), I_F 5 uA, V_SG ~0.58 V, body VR")
-    s.mos(X1, 720, 'p', 'MP', 'VR', 'XG', 'VDD', 'VDD', '80u', '0.5u', ng=16, note="pass 80u/0.5u ng=16: weak inversion, V_DSS ~0.1 V at 65 uA at slow where V_SD is only 0.17 V; ~20 nA off at fast")
+    s.mos(X1, 1200, 'n', 'MNSK', 'VCN', 'PB', 'SK', 'VSS', '0.3u', '0.5u', note="start path switch: on while PB is near VDD (bias down), off once PB = VDD - V_SG,MPD sits under VCN + V_TN (4 nA at fast, 85 C, 1.26 V). MPS's VDD-dependent 1.25 uA left in VCN cost 1.4 mV of line and put MNBC 31 mV into triode")
+    s.mos(X1, 360, 'n', 'MNV', 'VCN', 'VCN', 'VSS', 'VSS', '0.5u', LNV, note=f"W/L 0.5u/{LNV} diode, ~2.5 uA: VCN 0.62-0.68 V over corners (12u gave 0.76-0.87 V and left no room for MNBC at fast); D = VCN - V_GS,MNC ~0.2 V, NP = VCN - V_GS,MNBC ~0.21 V")
+    s.mos(X1, 480, 'n', 'MNC', 'X', 'VCN', 'D', 'VSS', '2u', '4u', note="common gate 2u/4u, 2.5 uA: long L so D does not follow X (0.5u gave 0.57 mV of line); 4u/8u cut the line 20 % more but its gate at D cost 8 deg of margin at no load; narrow: 16u leaked 0.2 uA off at fast")
+    s.mos(X1, 600, 'p', 'MF', 'D', 'VREF', 'VR', 'VR', '2u', '1u', note="follower W/L 2u/1u exactly (ring starving PMOS = 2 units), I_F 5 uA, V_SG ~0.6 V, body VR")
+    s.mos(X1, 720, 'p', 'MP', 'VR', 'XG', 'VDD', 'VDD', '160u', '0.5u', ng=32, note="pass 160u/0.5u ng=32: weak inversion, V_DSS at its floor (~93 mV at slow, -20 C); V_SD = VDD - VR is only 144 mV at slow, 1.14 V, -20 C and trimmed codes (VR 0.996 V, 11 uA) once VR is centred: margin 49.5 mV at 120u, 50.9 mV at 160u (whole circuit); the phase margin does not change; ~40 nA off at fast")
     X2 = 1500
-    s.mos(X2, 0, 'p', 'MCC', 'VSS', 'VR', 'VSS', 'X', '10u', '10u', m=4, note="Miller cap X-VR, 600 um2 PMOS gate (gate VR, n-well on X) in depletion: V_GB = VR - X = -0.05..0.6 V gives 2.4-4 fF/um2, ~1.0-1.6 pF; PM >= 53 deg at 0 uA (600 um2: 63 deg but Miller slew 5 uA/C 30 % slower). It replaced an NMOS pair in series whose middle node, held by a 0.3 Mohm triode, made a ~2 us pole-zero doublet (VR crept 20 mV after start-up) and kicked X down at enable. S/D at VSS: no channel ever forms, so with EN low (well X at VDD, gate VR at 0) the oxide sees ~0 V and does not leak")
+    s.mos(X2, 0, 'p', 'MCC', 'VSS', 'VR', 'VSS', 'X', '10u', '10u', m=4, note="Miller cap X-VR, 400 um2 PMOS gate (gate VR, n-well on X) in depletion: V_GB = VR - X = -0.05..0.6 V gives 2.4-4 fF/um2, ~1.0-1.6 pF; PM >= 53 deg at 0 uA (600 um2: 63 deg but Miller slew 5 uA/C 30 % slower). It replaced an NMOS pair in series whose middle node, held by a 0.3 Mohm triode, made a ~2 us pole-zero doublet (VR crept 20 mV after start-up) and kicked X down at enable. S/D at VSS: no channel ever forms, so with EN low (well X at VDD, gate VR at 0) the oxide sees ~0 V and does not leak")
     s.vsrc(X2 - 200, 600, 'VPRB', 'X', 'XG', '0', note="0 V loop-break point at the pass gate: a short in every deck; benches/blocks/fvf_stab.sp sets its AC for the loop gain")
     s.mos(X2, 360, 'n', 'MCR', 'VSS', 'VR', 'VSS', 'VSS', '10u', '10u', note="VR decoupling ~1.2 pF (with the ring's 1 pF to VBP: ~2.2 pF on VR)")
     X3 = 2300
@@ -84,7 +82,7 @@ def fvf():
     s.mos(X3, 840, 'n', 'MNDE', 'D', 'ENB', 'VSS', 'VSS', '0.3u', '0.2u', note="D held low when off")
     s.mos(X3, 960, 'n', 'MNPE', 'NP', 'ENB', 'VSS', 'VSS', '0.3u', '0.2u', note="NP held low when off")
     s.mos(X3, 1080, 'p', 'MPCE', 'PC', 'EN', 'VDD', 'VDD', '0.3u', '0.2u', note="PC to VDD when off")
-    s.text(X0, 880, "Measured (typ, 20 uA): VR 0.925 V, X 0.81 V, D 0.37 V, VCN 0.79 V, VC2 0.82 V (MPVC in triode: first cut, see report), NP 0.36 V")
+    s.text(X0, 880, "Measured (fvf_dc, IB 5 uA, VREF 0.3625 V, 20 uA): slow, -20 C, 1.14 V: VR 0.992 V, X 0.70 V, D 0.195 V, VCN 0.64 V, NP 0.216 V, worst margin 50 mV (pass); typ: VR 0.943 V, X 0.84 V, D 0.216 V, VCN 0.61 V. Line 0.18 mV (typ, slow), 0.33 mV (fast)")
     return s
 
 def lvl():
@@ -111,10 +109,20 @@ def lvl():
     s.mos(1400, 600, 'n', 'MNN2', 'NN', 'EN', 'VSS', 'VSS', '0.6u', '0.13u', note="NAND series NMOS")
     s.mos(2100, 0, 'p', 'MPO', 'OUT', 'NO', 'VDD', 'VDD', '1.2u', '0.13u', note="output inverter: 20 fF in < 0.3 ns")
     s.mos(2100, 120, 'n', 'MNO', 'OUT', 'NO', 'VSS', 'VSS', '0.6u', '0.13u', note="output inverter NMOS")
+    # Edge-rate caps: each fast node gets an NMOS gate to VSS and a PMOS gate to its rail, so it
+    # carries ~13 fF whichever half of the swing it is in. Without them A2, Q, QB and NO switch in
+    # tens of ps inside one 0.5 ns step of the trim's runs; the kit's PSP (OSDI) has no Newton
+    # limiting, iterates overshoot the rails and some reach NaN (design notes, "Timestep too small").
+    s.text(2800, -150, "edge-rate caps (1u x 1u MOS gates, ~13 fF each in inversion): no node of the shifter switches faster than the 0.5 ns trim step resolves")
+    for k, (node, rail) in enumerate((('A2', 'VR'), ('Q', 'VDD'), ('QB', 'VDD'), ('NO', 'VDD'))):
+        s.mos(2800, 240 * k, 'n', f'MC{node}N', 'VSS', node, 'VSS', 'VSS', '1u', '1u',
+              note=f"cap on {node}, upper half of its swing")
+        s.mos(2800, 240 * k + 120, 'p', f'MC{node}P', rail, node, rail, rail, '1u', '1u',
+              note=f"cap on {node}, lower half (S/D/B on {rail})")
     return s
 
 if __name__ == '__main__':
     root = sys.argv[1] if len(sys.argv) > 1 else str(Path(__file__).resolve().parents[2])
-    LNV = sys.argv[2] if len(sys.argv) > 2 else '12u'
+    LNV = sys.argv[2] if len(sys.argv) > 2 else '6u'
     fvf().write(f"{root}/xschem/fvf_reg.sch")
     lvl().write(f"{root}/xschem/lvl_shift.sch")

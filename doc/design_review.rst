@@ -1,0 +1,134 @@
+suwake_refosc: design review cases
+==================================
+
+The project's one table of the design review's cases: D1 to D12 from the review of the plan, D13
+to D15 from the review of the design as built, and R1 to R3 from the second review of the plan
+(held here in the project's own words). Each row gives the failing case, its severity, the fix (or
+the reason for none) and the bench, test or run that covers it. "Owed" names the part of an issue
+that still owes the run; every owed or unmet item also stands on ``signoff/pending``.
+
+Severity: **binding** -- without the fix a binding row of the specification fails at some corner;
+**major** -- a mode or a figure that a user meets goes wrong, or a check would pass a broken part;
+**minor** -- a budget or a figure is off, with margin left.
+
+Figures name the run that gave them. "signoff run" is ``signoff run signoff/refosc.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 26
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Covered by
+   * - D1
+     - binding
+     - The ring alone speeds up with temperature (trip points fall about 0.7 mV/K), so a ring
+       starved by flat currents drifts by several %.
+     - I_REF is made CTAT by the ring's own slope; the PTAT tilt of V_BP cancels the rest.
+     - ``ring`` bench (ring_core on ideal sources: f(T), intrinsic ppm/K, d ln f/dV_SG,P,
+       d ln f/dV_R) at every corner; ``trim`` drift at every corner.
+   * - D2
+     - binding
+     - The slope tap was too coarse and moved f(27 C) by up to 21 %.
+     - The tilt pivots at 27 C (V_PT and V_CT equal there); steps sized from the measured
+       sensitivity.
+     - ``trim`` SL tables (``python3 -m refosc.trim --tables``, in ``make corners``, outside CI);
+       ptat_gen_dc block bench (pivot error, slope step).
+   * - D3
+     - binding
+     - A binary R1 cannot span the corner spread with every step under 1.5 %.
+     - Owed: the trim range of the corners issue, part 2 (see D13).
+     - ``trim`` prints the 32-code table, r1_step_pct and the worst code at every corner.
+   * - D4
+     - major
+     - R1 moves the slope after the slope code is chosen.
+     - Provisional TR, then SL, then the final TR within two codes; TR scales all of I_REF (R1).
+     - ``trim`` order of choice; SL tables at TR 0 and 31 (D14).
+   * - D5
+     - binding
+     - A slope chosen from 27 C and 85 C leaves a parabola's residual at -20 C.
+     - The chord aims at c = 2726 b^ (b^ measured at typ, a product constant); \|b\| <= 1.0
+       ppm/K^2 at every corner.
+     - ``trim`` prints fit_a, fit_b, the worst temperature; project row ``curvature``;
+       ``make sweep-long`` (owed, third step of the order of work).
+   * - D6
+     - binding
+     - The self-biased references do not fit 1.14 V at slow.
+     - One V_GS or V_BE plus one V_DS,sat per branch; npn collectors under the PMOS mirror; R1
+       segments low.
+     - Block benches (iref_hr, ptat_gen_dc, opamp_dc, fvf_dc) at slow; headroom rows owed by the
+       start-up issue, part 1.
+   * - D7
+     - binding
+     - Supply pushing was under-counted; a plain follower cannot meet the 0.8 % row.
+     - Follower drain, I_F sink and I_N cascoded; one budget line for V_R - V_BP.
+     - ``trim`` vdd_push at every corner and at -20 and 85 C; ``line`` bench (owed: corners
+       issue, part 4).
+   * - D8
+     - major
+     - A supply ramp with EN high leaves the counter uncleared and the kick too early.
+     - Level-sensitive start-up per core; UP; counter cleared on !(en & up).
+     - ``logic`` bench (clear from all-ones while up is low; 50 ns EN-low pulse); ``ramp`` bench
+       owed by the start-up issue, part 3.
+   * - D9
+     - major
+     - A core resting at zero can look alive.
+     - A sense per core; every whole-circuit run checks V_REF, V_R and V_BN in band and refuses
+       an operating point that fell back to a transient one; measurement refuses flat, dying and
+       out-of-band waveforms.
+     - ``trim``, ``startup`` post script; tests/test_measure.py; forced rest-state starts owed by
+       the start-up issue, part 3.
+   * - D10
+     - major
+     - Trim runs measured a start-up transient.
+     - Every run starts from its own operating point and is measured over counted periods only
+       when their two halves agree within 0.05 %.
+     - ``trim`` prints settle_err_pct; a run that fails the check is an error.
+   * - D11
+     - major
+     - The CI simulation budget was not grounded.
+     - CPU per bench measured and printed; runs from their own operating point, banks as one kit
+       device.
+     - CI prints CPU per bench and their sum (``tools/cpu_report.py``).
+   * - D12
+     - binding
+     - The rail straddles the ring's trip points across corners, bending f(T).
+     - Not the cause found: the bend came from the switches' overlap current; minimum-size
+       switches.
+     - ``ring`` bench: f at V_R 0.90/0.95/1.00 V and curvature b per corner; project row
+       ``ring_curvature``.
+   * - D13
+     - binding
+     - A binary R1 cannot cover the corner spread (16.30 to 23.66 MHz at mid codes) with steps
+       under 1.5 %.
+     - Owed: the corners issue, part 2.
+     - ``trim`` at every corner (f_mid_mhz, r1 table); mismatch samples.
+   * - D14
+     - binding
+     - The R1 code carries slope, so slow runs out of slope code.
+     - Owed: the corners issue, part 3.
+     - ``trim`` SL tables at TR 0 and 31 at slow and fast.
+   * - D15
+     - major
+     - The VDD detector tracks MOS thresholds, so UP can rise while the rail is out of
+       regulation.
+     - Owed: the start-up issue, part 1 (a divider of VDD against the zero-TC V_REF).
+     - Quasi-static ramp bench, owed by the start-up issue, part 3.
+   * - R1
+     - binding
+     - Trimming only R1 cannot keep the TC once I_REF is a summed current.
+     - TR switches matched segments of both R1 and the V_BE/R2 resistor.
+     - iref_dc block bench (TC at TR 0, 16, 31); ``trim`` SL tables.
+   * - R2
+     - binding
+     - Regulator headroom is worst hot, but the supply sweep at slow ran only at -20 C.
+     - Project rows ``vdd_push_cold`` and ``vdd_push_hot``: the sweep at -20 C and at 85 C at
+       every process.
+     - ``trim`` (vdd_push_m20c_pct, vdd_push_85c_pct).
+   * - R3
+     - minor
+     - The model's three code pairs lie on one diagonal, where errors can cancel.
+     - err_pct also at (0, 31), (7, 0) and the corner's trimmed pair.
+     - ``model`` bench, owed by the model issue.

@@ -47,9 +47,24 @@ commit named in signoff/pending.
   periods measured on CLK_RAW scattered 0.2–0.5 %, and runs failed the 0.05 % half-window check
   although V_R, V_BP and I_N were settled to 0.01 mV. Fix: the trim measures f on the ring node
   (ns edges): 0.003–0.012 % scatter on the same runs.
-- **Timestep too small in an npn13G2** (trap at the default reltol 1e-3, trim run at typ, TR 23).
-  Fix: reltol 5e-4 for every whole-circuit run; a run that still stops so is run once at 1e-4
-  (f moved 0.007 % between the two on the failing deck).
+- **"Timestep too small ... trouble with an npn13G2": the npn was not the cause.** Whole-circuit
+  runs stopped with this message in ptat_gen's Q80 (typ, EN-low start, TR 15, at 1.92 us of steady
+  running), ptat_gen's Q1 (operating point, slow, -20 C, 1.14 V) and iref's Q3 (pd bench, a typ
+  mismatch sample); reltol 5e-4 only moved the failure to another run, and any change of settings
+  (reltol, gear, gmin, max step) mended one deck and broke another. Cause, found by a helper that
+  traced every Newton iterate of ngspice 45 (a read-only monitor loaded beside the binary, and gdb):
+  the level shifter's internal nodes (A2, Q, QB, NO) switch in tens of ps, inside one 0.5 ns step;
+  the kit's PSP MOS (OSDI) has no Newton limiting, so iterates overshoot the rails (100 to 240 time
+  points a run beyond 2.5 V) and about 0.3 % of them run away to NaN (node NO 0.21 -> 2.18 V, then QB
+  -6443 V, then every node NaN). ngspice keeps the NaN iterate for each retry at a smaller step, so
+  every retry fails down to 6e-22 s; the npn it names is only the last device that set its "trouble"
+  pointer, during the start-up. Fix: edge-rate capacitors in lvl_shift (below). On a set of 15
+  whole-circuit decks (EN-low and operating-point starts at typ, slow and fast, -20/27/85 C, and the
+  three failing decks) failures fell from 5 of 15 to 0 of 15, and runaway time points from 1531 to 34
+  (all at start-up nodes, none reaching NaN); CPU per simulated us fell 6 to 23 % (fewer iterations).
+  The integration fallbacks of the trim stay as a safety net. Left: an operating point at slow,
+  -20 C, 1.14 V can still run away at DC at high-impedance start-up nodes (xsu.f, xoa.ny); such a run
+  starts over from EN low.
 - **HBT self-heating.** The kit's npn13G2 has selft = 1 by default (a thermal node); `make netlist`
   sets selft = 0 on every instance, since the kit's symbol has no such attribute.
 
@@ -59,9 +74,10 @@ commit named in signoff/pending.
   point (EN high at DC, one ring node held at 0 V by .ic): the level-sensitive start-up leaves the
   live state as the operating point that ngspice finds with no nodeset (typ: V_R 0.9355 V, V_BN
   0.4039 V, V_REF 0.3507 V with and without a nodeset from a running state). After the release the
-  periods lie within 0.05 % of the final ones from 0.15 us and within 0.02 % from 0.25 us at typ,
-  slow (-20 C, 1.14 V, SL 7, TR 31) and fast (85 C, 1.26 V, SL 0 and 7, TR 0); eight periods are
-  then counted. The code searches interpolate instead of bisecting (f is close to linear in TR,
+  periods lie within 0.05 % of the final ones from 0.15 us at typ, slow (-20 C, 1.14 V, SL 7,
+  TR 31) and fast (85 C, 1.26 V, SL 0 and 7, TR 0); six periods counted from 0.2 us give f within
+  0.008 % of the settled f (the periods after 0.8 us of 1.6 us runs at fast -20 C and 85 C, slow
+  -20 C and 85 C). The comparison below was made with eight periods from 0.25 us. The code searches interpolate instead of bisecting (f is close to linear in TR,
   the chord in SL). Against the chained method on the same netlists at typ (`python3 -m refosc.trim
   --quick --corner typ`, the chained one from the commit before this change): both choose SL 2,
   TR 19; drift 0.596 % (chained, 17 runs) and 0.597 % (operating point, 12 runs); each of the eight
@@ -134,6 +150,17 @@ commit named in signoff/pending.
   opamp's input gate kicks charge back into a tap of up to 135 kΩ. Fix: a shorter loop (0.24 MΩ)
   after halving the V_CT source resistance: 0.67 µs (ptat_gen_tran, typ).
 
+- **V_R 15 mV under the specification's 0.95 V rail** (0.935 V at typ, 27 C, trimmed codes).
+  Cause: V_REF at 0.351 V. Fix: RPT and the RA/RB ratio scaled by 1.034 (RA + RB kept, the tap
+  string untouched): V_REF 0.3625 V with zero TC kept (+0.001 mV/K, bow 2.67 mV, pivot error 22 uV;
+  one slope step 29.98 -> 30.75 uV/K, ptat_gen_dc typ); V_R 0.9500 V at typ, 27 C, SL 2, TR 16 (whole
+  circuit). V_REF moves V_R and V_BP together, so V_SG,P and the ring's balance stay; the follower's
+  current would have moved both. V_R over the corners at 1.2 V, -20/27/85 C: typ 0.949/0.950/0.937,
+  slow 0.982/0.983/0.970, fast 0.915/0.916/0.906, sf 0.919/0.919/0.906, fs 0.977/0.979/0.967 V (line
+  bench at mid codes). Cost: at slow, -20 C, 1.14 V and TR 31 the pass device keeps 46.8 mV of
+  margin at its 11.1 uA, under the 50 mV of the headroom rule (its V_DS,sat is at the weak-inversion
+  floor, so width does not help); left for the headroom rows of the start-up issue.
+
 ## opamp
 
 - **Offset.** σ(V_os) was 1.26 mV with loads 2/8 µm and a pair of 8/4 µm: the load mismatch
@@ -175,9 +202,29 @@ commit named in signoff/pending.
   bench alters: phase margin 53.5° at no load, 79–88° at 20–60 µA (fvf_stab, typ). The source is
   a short in every other deck; before layout it must become an LVS short (listed on the pending list).
 
+- **Bias cascodes in triode; VCN followed VDD.** The sink cascode MNSC and MPV's cascode MPVC sat
+  93 to 300 mV in triode at every corner, MNBC 90 mV in triode at fast, 85 C, and the sink MNS had
+  29 mV of margin at slow; VCN (a 0.5u/12u diode, 0.76 to 0.87 V) followed VDD by 2.7 to 6 mV and
+  the regulator's own line was 0.19 mV at slow, -20 C and 0.96 mV at fast, 85 C (ideal bias; with
+  VCN held by an ideal source 0.02 to 0.045 mV). Cause: with VCN that high a cascode whose gate is
+  on VCN above MNC can never be saturated below 1.14 V. Fix: no sink cascode (MNS straight at D),
+  NMOS mirror units 4u/4u, MPV 6u/6u, MNV 0.5u/6u (VCN 0.61 to 0.68 V), MNBC 4u/8u, pass device 160u
+  (ng 32). Own line 0.18 mV at typ, slow, sf and fs, 0.33 mV at fast (fvf_dc); vdd_push at mid codes,
+  slow, -20 C 0.747 -> 0.708 % (line bench). Measured and not taken: MNC 4u/8u (20 % less line,
+  8 deg less phase margin at no load); wider MPD/MPT (the start switch MNSK then leaked 25 nA); a
+  120u pass device (49.5 mV of margin against 50.9). Side effect: the follower MF now carries all of
+  I_F (the triode sink gave it 85 to 96 %): f at mid codes +1.6 % (fast) to +3.1 % (slow), the
+  untrimmed TC -55 to -75 ppm/K (about one slope code). Phase margin 55.3 to 58.7 deg at no load,
+  79 to 83 at 20 uA, 88 to 90.5 at 60 uA over the five corners (fvf_stab).
+
 ## lvl_shift
 
-- No failure met: 50 % duty, 1.0 ns delay, 1.25 µA at typ (lvl_tb).
+- **Edges too fast for the simulator** (the timestep entry under "Benches and measurement"). Fix:
+  each fast node (A2, Q, QB, NO) carries an NMOS gate to VSS and a PMOS gate to its rail, 1u x 1u
+  (about 13 fF whichever half of the swing it is in); half that size still left runaways at fast.
+  lvl_tb at typ: duty 50.0 -> 48.1 %, delay 1.03 -> 1.87 ns (rise 2.35, fall 1.38), shifter current
+  1.25 -> 3.30 uA, off current 0.12 -> 1.2 nA; the whole circuit's supply current rises 2.0 uA
+  (80.1 -> 82.1 uA at typ), and f moves +0.0017 % (typ, 0.1 ns step, reltol 1e-4).
 
 ## iref
 
@@ -224,3 +271,11 @@ commit named in signoff/pending.
   node through the edge.
 - **VDD detector spread.** Two thresholds in series: UP rises at 0.987 V typ, 1.121 V slow, 0.841 V
   fast (startup_dc). Open: the slow point has 19 mV of margin below 1.14 V.
+- **iref's supply line is the largest part of vdd_push.** At slow, -20 C the 1.14 -> 1.26 V change
+  of f (0.733 % accounted of 0.747 % measured) splits into I_N's line through the ring 0.25 to
+  0.28 %, I_F's line through V_SG,F 0.29 to 0.33 %, fvf_reg's own line 0.06 %, V_REF's line 0.07 to
+  0.09 % and the opamp's supply rejection -0.001 % (line bench and DC runs with the ring held, ring
+  on ideal sources for its sensitivities). All of iref's outputs move 0.80 %: the cascode bias VCP
+  follows VDD by only 87 %, because MCB (no cascode) draws 9.5 % more over the range, and the PMOS
+  mirrors (48 to 51 mV of margin) change their ratio; with VCP forced to track VDD, I_N moves
+  0.47 % (a scratch DC run). Open at this entry: the mend lies in the cascode bias.
