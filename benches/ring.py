@@ -15,7 +15,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from refosc import measure, spice  # noqa: E402
 
 TEMPS = [-20, -5, 10, 27, 40, 55, 70, 85]
-T_STOP, T_MEAS = 2.4e-6, 0.4e-6
+# From its operating point (one ring node held at 0 V by .ic, released at t = 0) the ring on ideal
+# sources is periodic within a few periods; eight periods are counted from T_SETTLE.
+T_SETTLE, N_PERIODS = 0.1e-6, 8
 
 
 def body(vr, dvbp):
@@ -27,14 +29,14 @@ EBP vbp 0 vbpr 0 1
 VOFF vbp0 vbp {dvbp:g}
 IN 0 ibn 5u
 XR vr 0 vbp0 ibn ring ring_core
-IKICK 0 ring PULSE(0 20u 1n 0.2n 0.2n 2n 1)
+.ic v(ring)=0
 .options method=gear
-.save v(ring) i(VR)
+.save v(ring)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 0.1n {T_STOP:g} 0 0.25n
-wrdata out.txt v(ring) i(VR)
+tran 0.1n {T_SETTLE + (N_PERIODS + 1) / 15e6:.4g} 0 0.25n
+wrdata out.txt v(ring)
 .endc"""
 
 
@@ -44,7 +46,7 @@ def one(args):
     folder = out / key
     _, cpu = spice.run(deck, folder)
     d = spice.read_wrdata(folder / "out.txt")
-    f, _ = measure.half_windows(d["time"], d["v(ring)"], T_MEAS, T_STOP)
+    f, _, _ = measure.counted(d["time"], d["v(ring)"], T_SETTLE, N_PERIODS)
     return key, f, cpu
 
 
@@ -53,9 +55,10 @@ def main(argv=None):
     t0 = c["temp"]
     runs = [(name, c, seed, out, f"t{t}", t, 0.95, 0.0) for t in TEMPS]
     runs += [(name, c, seed, out, k, t0, vr, dv) for k, vr, dv in
-             [("sgp_m", 0.95, 1e-3), ("sgp_p", 0.95, -1e-3), ("vr090", 0.90, 0), ("vr095", 0.95, 0),
+             [("sgp_m", 0.95, 1e-3), ("sgp_p", 0.95, -1e-3), ("vr090", 0.90, 0),
               ("vr100", 1.00, 0), ("vr094", 0.94, 0), ("vr096", 0.96, 0)]]
     res = {k: (f, cpu) for k, f, cpu in spice.parallel(one, runs)}
+    res["vr095"] = res[f"t{t0:g}"]             # V_R 0.95 V at the corner's temperature: that run
     f = np.array([res[f"t{t}"][0] for t in TEMPS])
     tt = np.array(TEMPS, float) - 27
     a1 = np.polyfit(tt, np.log(f), 1)[0] * 1e6
@@ -70,8 +73,8 @@ def main(argv=None):
     print(f"dlnf_dvr_pct_per_mv = {dvr:.4f}")
     for k in ("vr090", "vr095", "vr100"):
         print(f"f_{k}_mhz = {res[k][0] / 1e6:.4f}")
-    print(f"cpu_s_per_run = {np.mean([v[1] for v in res.values()]):.2f}")
-    print(f"runs = {len(res)}")
+    print(f"runs = {len(runs)}")
+    print(f"cpu_s = {spice.cpu_total():.1f}")
     return 0
 
 
