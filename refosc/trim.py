@@ -38,6 +38,9 @@ VDDS = [1.14, 1.20, 1.26]
 # 0.8 us) at fast (-20 C and 85 C, 1.26 V) and slow (-20 C, 1.14 V; 85 C, 1.2 V), SL 0 and 7
 # (design notes, "Benches and measurement").
 T_SETTLE, N_PERIODS = 0.2e-6, 6
+# The 32-code R1 table compares neighbouring codes, whose settling is the same: four periods from
+# 0.2 us put f within 0.013 % of the settled f (slow, 85 C) and within 0.001 % at 27 C, 1.2 V.
+N_PERIODS_TABLE = 4
 SETTLE_TOL_PCT = 0.05
 # A run that starts over from EN low settles for T_EN first (start-up, then V_R and V_BP).
 T_EN = 2.0e-6
@@ -47,16 +50,19 @@ T_EN = 2.0e-6
 METHOD = ".options method=trap reltol=5e-4"
 FALLBACKS = [(".options method=trap reltol=1e-4", None), (".options method=gear", "0.25n")]
 # Curvature b^ of the trimmed f(T) at typ (ppm/K^2), a product constant. Source: fit_b_ppmK2 =
-# -2.4762 printed by `python3 -m refosc.trim --quick --corner typ` with the target c = 0, at the
-# commit "Trap at reltol 5e-4; one tighter rerun on a timestep failure" (design notes, "Benches and measurement").
-B_HAT = -2.48
+# +0.7851 (SL 3, TR 13) printed by `python3 -m refosc.trim --quick --corner typ --b-hat 0` (the chord
+# aimed at 0) on the netlists of the commit "iref with a V_GS CTAT current and a two-piece trim;
+# ptat_gen with its own V_REF star" (design notes, "Curvature target of the slope choice"). It was
+# -2.48 before the iref and ptat_gen changes.
+B_HAT = 0.79
 C_TARGET = 2726 * B_HAT * 1e-6        # target for f(85)/f(27) - 1
 # Search constants: the nominal change of the searched quantity per code (the first secant), and
 # the smallest step that a code can make at any corner or sample (an evaluated code within half
-# of it of the target is the nearest one). TR: ln f per code (R1 table at typ: 0.6 to 0.86 %);
-# SL: chord per code (SL tables at typ: 54 to 61 ppm/K over 58 K).
-TR_SLOPE, TR_STEP_MIN = 0.0075, 0.005
-SL_SLOPE, SL_STEP_MIN = 0.0033, 0.0015
+# of it of the target is the nearest one). TR: ln f per code (R1 tables of the two-piece network:
+# mean 0.906 % at typ, smallest 0.829 % at slow); SL: chord per code (SL tables of the 35 uV/K step:
+# 63 to 73 ppm/K over 58 K at typ TR 16, 50 to 58 at fast TR 31, the smallest).
+TR_SLOPE, TR_STEP_MIN = 0.0091, 0.0075
+SL_SLOPE, SL_STEP_MIN = 0.0040, 0.0028
 TR_MID, SL_MID = 16, 3
 # Each pin is driven through R_PIN, the output impedance of the digital driver that sets it.
 R_PIN = "1k"
@@ -177,6 +183,7 @@ class Trimmer:
         self.name, self.c, self.seed, self.out = corner_name, corner, seed, Path(out)
         self.cache = {}
         self.f_est = 0.8 * F_TARGET       # the first run's window is sized for the slowest corner
+        self.c_target = C_TARGET
         self.log = log
         self.results = []
 
@@ -188,11 +195,11 @@ class Trimmer:
         return spice.compose("refosc trim run", deck_body(sl, tr, vdd, stop, from_en, saves=self.MEANS.values()),
                              temp, vdd, self.name, self.seed)
 
-    def _attempt(self, sl, tr, temp, vdd, from_en, folder, periods_factor=1.0):
+    def _attempt(self, sl, tr, temp, vdd, from_en, folder, periods_factor=1.0, periods=N_PERIODS):
         """One simulation, with the integration fallbacks; returns (Result) or raises."""
         t_from = T_EN if from_en else T_SETTLE
-        # the window holds N_PERIODS whole periods if f is at most 6 % below the last run's
-        stop = t_from + (N_PERIODS + 1) / self.f_est * 1.06 * periods_factor
+        # the window holds the periods if f is at most 6 % below the last run's
+        stop = t_from + (periods + 1) / self.f_est * 1.06 * periods_factor
         deck = self.deck(sl, tr, temp, vdd, stop, from_en)
         where = f"SL {sl} TR {tr} {temp:g} C {vdd:g} V"
         cpu = 0.0
@@ -220,7 +227,7 @@ class Trimmer:
         # f from the ring node itself: CLK_RAW's 0.1 ns edges fall between 0.5 ns time points
         # (period scatter 0.2-0.5 %), the ring node's ns edges interpolate to 0.01 %
         t, ring = d["time"], d["v(xdut.ring)"]
-        f, err, rise = measure.counted(t, ring, t_from, N_PERIODS, SETTLE_TOL_PCT)
+        f, err, rise = measure.counted(t, ring, t_from, periods, SETTLE_TOL_PCT)
         idd = -measure.mean_over_periods(t, d["i(vdd)"], rise)
         bands = {}
         for node, (lo, hi) in BANDS.items():
@@ -233,30 +240,31 @@ class Trimmer:
             bands[key] = measure.mean_over_periods(t, d[vec], rise)
         return Result(f, idd, err, cpu, bands, stop * 1e6)
 
-    def sim(self, sl, tr, temp, vdd=1.2):
+    def sim(self, sl, tr, temp, vdd=1.2, periods=N_PERIODS):
+        """One point (cached: a point already run with more periods serves a shorter request)."""
         key = (sl, tr, float(temp), round(float(vdd), 4))
-        if key in self.cache:
-            return self.cache[key]
+        if key in self.cache and self.cache[key][1] >= periods:
+            return self.cache[key][0]
         where = f"SL {sl} TR {tr} {temp:g} C {vdd:g} V"
-        base = self.out / f"sl{sl}_tr{tr}_t{temp:g}_v{vdd:g}"
+        base = self.out / f"sl{sl}_tr{tr}_t{temp:g}_v{vdd:g}_n{periods}"
         try:
             try:
-                r = self._attempt(sl, tr, temp, vdd, False, base / "op")
+                r = self._attempt(sl, tr, temp, vdd, False, base / "op", periods=periods)
             except measure.MeasureError as e:
                 if "truncated" not in str(e):
                     raise
-                r = self._attempt(sl, tr, temp, vdd, False, base / "op_long", periods_factor=1.6)
+                r = self._attempt(sl, tr, temp, vdd, False, base / "op_long", periods_factor=1.6, periods=periods)
         except (OpFailed, measure.MeasureError, spice.SimError) as e:
             # a failed operating point, a resting core, an unsettled or refused window, or a run that
             # no integration method got through: start over from EN low, once
             print(f"  run {where}: {str(e)[:300]}; start over from EN low", file=self.log)
             try:
-                r = self._attempt(sl, tr, temp, vdd, True, base / "en")
+                r = self._attempt(sl, tr, temp, vdd, True, base / "en", periods=periods)
             except (measure.MeasureError, spice.SimError) as e2:
                 raise spice.SimError(f"{where}: from its operating point: {str(e)[:200]}; "
                                      f"from EN low: {e2}") from None
         self.f_est = r.f
-        self.cache[key] = r
+        self.cache[key] = (r, periods)
         self.results.append(r)
         print(f"  run {where}: f {r.f / 1e6:.4f} MHz, idd {r.idd * 1e6:.2f} uA, halves differ "
               f"{r.settle_err_pct:.4f} %, cpu {r.cpu:.1f} s", file=self.log, flush=True)
@@ -274,26 +282,27 @@ class Trimmer:
     def chord(self, sl, tr):
         """f(85 C)/f(27 C) - 1 - c at this TR. The 27 C point is the SL 3 run at this TR: the slope
         code pivots at 27 C (f(27 C) within 0.01 % across SL at typ: the SL tables)."""
-        return self.sim(sl, tr, 85, 1.2).f / self.sim(SL_MID, tr, 27, 1.2).f - 1 - C_TARGET
+        return self.sim(sl, tr, 85, 1.2).f / self.sim(SL_MID, tr, 27, 1.2).f - 1 - self.c_target
 
     def search_sl(self, tr):
         """SL whose f(85)/f(27) - 1 is nearest C_TARGET (it rises with SL)."""
         return nearest_code(lambda sl: self.chord(sl, tr), 0, 7, SL_MID, SL_SLOPE, SL_STEP_MIN)
 
     def r1_table(self, sl):
-        return np.array([r.f for r in self.many([(sl, tr, 27, 1.2) for tr in range(32)])])
+        return np.array([self.sim(sl, tr, 27, 1.2, periods=N_PERIODS_TABLE).f for tr in range(32)])
 
     def sl_table(self, tr):
         rs = self.many([(sl, tr, t, 1.2) for sl in range(8) for t in (27, 85)])
         return [(rs[2 * s].f, rs[2 * s + 1].f) for s in range(8)]
 
 
-def trim(corner_name, corner, seed, out, full=True, tables=(), emit=print):
+def trim(corner_name, corner, seed, out, full=True, tables=(), emit=print, b_hat=B_HAT):
     """Run the trim and print every figure as `name = number`. full: 32-code table and supply
     sweeps (corners); otherwise the final TR from the provisional code's neighbours (samples).
     tables: the TR codes at which to print the SL tables."""
     t0 = time.time()
     tm = Trimmer(corner_name, corner, seed, out)
+    tm.c_target = 2726 * b_hat * 1e-6
     f_mid = tm.sim(SL_MID, TR_MID, 27, 1.2).f        # untrimmed, mid codes (architecture budget)
     tr_p = tm.search_tr(SL_MID)
     sl = tm.search_sl(tr_p)
@@ -356,15 +365,20 @@ def main(argv=None):
     quick = "--quick" in argv
     if quick:
         argv.remove("--quick")      # no 32-code table and no supply sweeps (as for a mismatch sample)
+    b_hat = B_HAT
+    if "--b-hat" in argv:           # only to measure B_HAT itself: `--b-hat 0` aims the chord at 0
+        i = argv.index("--b-hat")
+        b_hat = float(argv[i + 1])
+        del argv[i:i + 2]
     tables = []
     if "--tables" in argv:
         i = argv.index("--tables")
         tables = [int(x) for x in argv[i + 1].split(",")]
         del argv[i:i + 2]
-    name, c, seed, out = spice.bench_corner(argv, "trim bench of suwake_refosc ([--quick] [--tables TR,TR])")
+    name, c, seed, out = spice.bench_corner(argv, "trim bench of suwake_refosc ([--quick] [--tables TR,TR] [--b-hat B])")
     full = not quick and seed is None
     try:
-        trim(name, c, seed, out, full=full, tables=tables)
+        trim(name, c, seed, out, full=full, tables=tables, b_hat=b_hat)
     except (spice.SimError, measure.MeasureError, ValueError) as e:
         print(f"trim: error: {e}", file=sys.stderr)
         return 1

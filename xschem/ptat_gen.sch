@@ -115,7 +115,7 @@ T {MPT 3 units (m=3): V_PT branch, 3 x 2.55 uA} 2240 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 600 0 0 {name=RPT w=0.5u l=91.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 570 0 0 {name=l67 lab=PT}
 C {lab_pin.sym} 2700 630 0 0 {name=l68 lab=VSS}
-T {RPT w=0.5u l=91.8u, ~46 k: V_PT = 7.66 uA x 46 k = 0.363 V at 27 C, +1.25 mV/K unloaded; source resistance of the PTAT end of the loop. RPT and the RA/RB ratio set the level of V_REF (V_R = V_REF + V_SG,F): both ends scaled by 1.034 (88.8u -> 91.8u) put V_R at 0.950 V at typ, 27 C, mid codes (TR 16, also the trimmed code)} 2740 640 0 0 0.2 0.2 {}
+T {RPT w=0.5u l=91.8u, ~46 k: V_PT = 7.66 uA x 46 k = 0.363 V at 27 C, +1.25 mV/K unloaded; source resistance of the PTAT end of the loop. RPT sets the level of the loop and of VREF (VREF = V_PT at 27 C; V_R = V_REF + V_SG,F): 91.8u puts V_R at 0.950 V at typ, 27 C, mid codes} 2740 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 850 0 0 {name=MCT w=2u l=2u m=2 ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 820 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 180 850 0 0 {name=l70 lab=SP}
@@ -136,200 +136,226 @@ C {sg13g2_pr/rppd.sym} 1700 850 0 0 {name=RB w=0.5u l=209.35u model=rppd body=VS
 C {lab_pin.sym} 1700 820 0 0 {name=l79 lab=CT}
 C {lab_pin.sym} 1700 880 0 0 {name=l80 lab=VSS}
 T {RB w=0.5u l=209.35u, ~106 k: V_CT = 0.533 V_BE3 = V_PT at 27 C (the pivot: no string current at 27 C); was 0.516 with V_REF at 0.351 V} 1740 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 850 0 0 {name=RQ0 w=0.5u l=210u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 850 0 0 {name=RQ0 w=0.5u l=122.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 820 0 0 {name=l81 lab=PT}
 C {lab_pin.sym} 2200 880 0 0 {name=l82 lab=T0}
-T {RQ w=0.5u l=210u: upper rest of the loop, PT to T0; puts VREF at the zero-TC point (68.5 % of the loop from the PTAT end)} 2240 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 850 0 0 {name=RS0 w=0.5u l=7.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RQ w=0.5u l=122.5u, ~61 k: upper rest of the loop, PT to T0; with RL it puts code 3.5 at +37 uV/K of tilt, the middle of the corners' needs at their own trimmed TR (fast TR 0 SL ~1, slow TR 31 SL ~6)} 2240 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 850 0 0 {name=RS0 w=0.5u l=10.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 820 0 0 {name=l83 lab=T0}
 C {lab_pin.sym} 2700 880 0 0 {name=l84 lab=T1}
-T {RS w=0.5u l=7.8u, ~4.0 k: one code = 30 uV/K of VBPU - VREF (1.69 % of the 0.24 M loop x 1.77 mV/K)} 2740 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1100 0 0 {name=RS1 w=0.5u l=7.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners' needs with half a code spare at each end} 2740 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1100 0 0 {name=RS1 w=0.5u l=10.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1070 0 0 {name=l85 lab=T1}
 C {lab_pin.sym} 200 1130 0 0 {name=l86 lab=T2}
-T {RS w=0.5u l=7.8u, ~4.0 k: one code = 30 uV/K of VBPU - VREF (1.69 % of the 0.24 M loop x 1.77 mV/K)} 240 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1100 0 0 {name=RS2 w=0.5u l=7.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners' needs with half a code spare at each end} 240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1100 0 0 {name=RS2 w=0.5u l=10.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1070 0 0 {name=l87 lab=T2}
 C {lab_pin.sym} 700 1130 0 0 {name=l88 lab=T3}
-T {RS w=0.5u l=7.8u, ~4.0 k: one code = 30 uV/K of VBPU - VREF (1.69 % of the 0.24 M loop x 1.77 mV/K)} 740 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RS3A w=0.5u l=3.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners' needs with half a code spare at each end} 740 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RS3A w=0.5u l=5.06u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1070 0 0 {name=l89 lab=T3}
-C {lab_pin.sym} 1200 1130 0 0 {name=l90 lab=VREF}
-T {RS3A half step: VREF is the tap of code 3.5} 1240 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 1100 0 0 {name=RS3B w=0.5u l=3.9u model=rppd body=VSS spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1700 1070 0 0 {name=l91 lab=VREF}
+C {lab_pin.sym} 1200 1130 0 0 {name=l90 lab=VC}
+T {RS3A half step: VC is the tap of code 3.5} 1240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 1100 0 0 {name=RS3B w=0.5u l=5.06u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1700 1070 0 0 {name=l91 lab=VC}
 C {lab_pin.sym} 1700 1130 0 0 {name=l92 lab=T4}
 T {half step} 1740 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2200 1100 0 0 {name=RS4 w=0.5u l=7.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 1100 0 0 {name=RS4 w=0.5u l=10.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1070 0 0 {name=l93 lab=T4}
 C {lab_pin.sym} 2200 1130 0 0 {name=l94 lab=T5}
-T {RS w=0.5u l=7.8u, ~4.0 k: one code = 30 uV/K of VBPU - VREF (1.69 % of the 0.24 M loop x 1.77 mV/K)} 2240 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 1100 0 0 {name=RS5 w=0.5u l=7.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners' needs with half a code spare at each end} 2240 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 1100 0 0 {name=RS5 w=0.5u l=10.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 1070 0 0 {name=l95 lab=T5}
 C {lab_pin.sym} 2700 1130 0 0 {name=l96 lab=T6}
-T {RS w=0.5u l=7.8u, ~4.0 k: one code = 30 uV/K of VBPU - VREF (1.69 % of the 0.24 M loop x 1.77 mV/K)} 2740 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1350 0 0 {name=RS6 w=0.5u l=7.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners' needs with half a code spare at each end} 2740 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1350 0 0 {name=RS6 w=0.5u l=10.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1320 0 0 {name=l97 lab=T6}
 C {lab_pin.sym} 200 1380 0 0 {name=l98 lab=T7}
-T {RS w=0.5u l=7.8u, ~4.0 k: one code = 30 uV/K of VBPU - VREF (1.69 % of the 0.24 M loop x 1.77 mV/K)} 240 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1350 0 0 {name=RL0 w=0.5u l=1.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners' needs with half a code spare at each end} 240 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1350 0 0 {name=RL0 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1320 0 0 {name=l99 lab=T7}
 C {lab_pin.sym} 700 1380 0 0 {name=l100 lab=CT}
-T {RL w=0.5u l=1.8u: lower rest of the loop, T7 to CT (with R_CT ~54 k)} 740 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1350 0 0 {name=MX10a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1320 0 0 {name=l101 lab=T0}
-C {lab_pin.sym} 1180 1350 0 0 {name=l102 lab=SL0B}
-C {lab_pin.sym} 1220 1380 0 0 {name=l103 lab=X10}
-C {lab_pin.sym} 1220 1350 0 0 {name=l104 lab=VSS}
-T {mux level 1 (SL0): NMOS pass, taps at ~0.35 V, gate at VDD; VBPU drives a MOS gate, so R_on is free} 1240 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1350 0 0 {name=MX10b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1320 0 0 {name=l105 lab=T1}
-C {lab_pin.sym} 1680 1350 0 0 {name=l106 lab=SL0}
-C {lab_pin.sym} 1720 1380 0 0 {name=l107 lab=X10}
+T {RL w=0.5u l=80u, ~40 k: lower rest of the loop, T7 to CT (with R_CT ~54 k)} 740 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1350 0 0 {name=MR4 w=2u l=2u m=2 ng=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1320 0 0 {name=l101 lab=VDD}
+C {lab_pin.sym} 1180 1350 0 0 {name=l102 lab=SP}
+C {lab_pin.sym} 1220 1380 0 0 {name=l103 lab=NQ4}
+C {lab_pin.sym} 1220 1350 0 0 {name=l104 lab=VDD}
+T {MR4 2 units (m=2): Q4 branch 5.1 uA PTAT, of which ~0.8 uA goes to RRB: Q4 stays near a PTAT current, so V_BE4 bows only -0.45 uV/K^2 (Q3, near zero current, -2.4)} 1240 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1700 1350 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1720 1320 0 0 {name=l105 lab=NQ4}
+C {lab_pin.sym} 1680 1350 0 0 {name=l106 lab=NQ4}
+C {lab_pin.sym} 1720 1380 0 0 {name=l107 lab=VSS}
 C {lab_pin.sym} 1720 1350 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1350 0 0 {name=MX11a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1320 0 0 {name=l109 lab=T2}
-C {lab_pin.sym} 2180 1350 0 0 {name=l110 lab=SL0B}
-C {lab_pin.sym} 2220 1380 0 0 {name=l111 lab=X11}
-C {lab_pin.sym} 2220 1350 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1350 0 0 {name=MX11b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 1320 0 0 {name=l113 lab=T3}
-C {lab_pin.sym} 2680 1350 0 0 {name=l114 lab=SL0}
-C {lab_pin.sym} 2720 1380 0 0 {name=l115 lab=X11}
-C {lab_pin.sym} 2720 1350 0 0 {name=l116 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=MX12a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1570 0 0 {name=l117 lab=T4}
-C {lab_pin.sym} 180 1600 0 0 {name=l118 lab=SL0B}
-C {lab_pin.sym} 220 1630 0 0 {name=l119 lab=X12}
-C {lab_pin.sym} 220 1600 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=MX12b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1570 0 0 {name=l121 lab=T5}
-C {lab_pin.sym} 680 1600 0 0 {name=l122 lab=SL0}
-C {lab_pin.sym} 720 1630 0 0 {name=l123 lab=X12}
-C {lab_pin.sym} 720 1600 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MX13a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1570 0 0 {name=l125 lab=T6}
-C {lab_pin.sym} 1180 1600 0 0 {name=l126 lab=SL0B}
-C {lab_pin.sym} 1220 1630 0 0 {name=l127 lab=X13}
-C {lab_pin.sym} 1220 1600 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1600 0 0 {name=MX13b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1570 0 0 {name=l129 lab=T7}
-C {lab_pin.sym} 1680 1600 0 0 {name=l130 lab=SL0}
-C {lab_pin.sym} 1720 1630 0 0 {name=l131 lab=X13}
-C {lab_pin.sym} 1720 1600 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1600 0 0 {name=MX20a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1570 0 0 {name=l133 lab=X10}
-C {lab_pin.sym} 2180 1600 0 0 {name=l134 lab=SL1B}
-C {lab_pin.sym} 2220 1630 0 0 {name=l135 lab=X20}
-C {lab_pin.sym} 2220 1600 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1600 0 0 {name=MX20b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 1570 0 0 {name=l137 lab=X11}
-C {lab_pin.sym} 2680 1600 0 0 {name=l138 lab=SL1}
-C {lab_pin.sym} 2720 1630 0 0 {name=l139 lab=X20}
-C {lab_pin.sym} 2720 1600 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1850 0 0 {name=MX21a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 1820 0 0 {name=l141 lab=X12}
-C {lab_pin.sym} 180 1850 0 0 {name=l142 lab=SL1B}
-C {lab_pin.sym} 220 1880 0 0 {name=l143 lab=X21}
-C {lab_pin.sym} 220 1850 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1850 0 0 {name=MX21b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1820 0 0 {name=l145 lab=X13}
-C {lab_pin.sym} 680 1850 0 0 {name=l146 lab=SL1}
-C {lab_pin.sym} 720 1880 0 0 {name=l147 lab=X21}
-C {lab_pin.sym} 720 1850 0 0 {name=l148 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1850 0 0 {name=MX3a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 1820 0 0 {name=l149 lab=X20}
-C {lab_pin.sym} 1180 1850 0 0 {name=l150 lab=G2B}
-C {lab_pin.sym} 1220 1880 0 0 {name=l151 lab=VBPU}
-C {lab_pin.sym} 1220 1850 0 0 {name=l152 lab=VSS}
-T {mux level 3 (SL2), gated by EN: off when EN low} 1240 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1850 0 0 {name=MX3b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 1820 0 0 {name=l153 lab=X21}
-C {lab_pin.sym} 1680 1850 0 0 {name=l154 lab=G2}
-C {lab_pin.sym} 1720 1880 0 0 {name=l155 lab=VBPU}
-C {lab_pin.sym} 1720 1850 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1850 0 0 {name=MXPD w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 1820 0 0 {name=l157 lab=VBPU}
-C {lab_pin.sym} 2180 1850 0 0 {name=l158 lab=ENB}
-C {lab_pin.sym} 2220 1880 0 0 {name=l159 lab=VSS}
-C {lab_pin.sym} 2220 1850 0 0 {name=l160 lab=VSS}
-T {EN low: VBPU to VSS} 2240 1890 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 1850 0 0 {name=MISP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 1820 0 0 {name=l161 lab=VDD}
-C {lab_pin.sym} 2680 1850 0 0 {name=l162 lab=SL0}
-C {lab_pin.sym} 2720 1880 0 0 {name=l163 lab=SL0B}
-C {lab_pin.sym} 2720 1850 0 0 {name=l164 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=MISN0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2070 0 0 {name=l165 lab=SL0B}
-C {lab_pin.sym} 180 2100 0 0 {name=l166 lab=SL0}
-C {lab_pin.sym} 220 2130 0 0 {name=l167 lab=VSS}
-C {lab_pin.sym} 220 2100 0 0 {name=l168 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 2100 0 0 {name=MISP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 2070 0 0 {name=l169 lab=VDD}
-C {lab_pin.sym} 680 2100 0 0 {name=l170 lab=SL1}
-C {lab_pin.sym} 720 2130 0 0 {name=l171 lab=SL1B}
-C {lab_pin.sym} 720 2100 0 0 {name=l172 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MISN1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2070 0 0 {name=l173 lab=SL1B}
-C {lab_pin.sym} 1180 2100 0 0 {name=l174 lab=SL1}
-C {lab_pin.sym} 1220 2130 0 0 {name=l175 lab=VSS}
-C {lab_pin.sym} 1220 2100 0 0 {name=l176 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2100 0 0 {name=MISP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 2070 0 0 {name=l177 lab=VDD}
-C {lab_pin.sym} 1680 2100 0 0 {name=l178 lab=SL2}
-C {lab_pin.sym} 1720 2130 0 0 {name=l179 lab=SL2B}
-C {lab_pin.sym} 1720 2100 0 0 {name=l180 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2100 0 0 {name=MISN2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 2070 0 0 {name=l181 lab=SL2B}
-C {lab_pin.sym} 2180 2100 0 0 {name=l182 lab=SL2}
-C {lab_pin.sym} 2220 2130 0 0 {name=l183 lab=VSS}
-C {lab_pin.sym} 2220 2100 0 0 {name=l184 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2100 0 0 {name=MNG2BP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2720 2070 0 0 {name=l185 lab=VDD}
-C {lab_pin.sym} 2680 2100 0 0 {name=l186 lab=ENB}
-C {lab_pin.sym} 2720 2130 0 0 {name=l187 lab=NG2B}
-C {lab_pin.sym} 2720 2100 0 0 {name=l188 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2350 0 0 {name=MNG2BP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2320 0 0 {name=l189 lab=NG2B}
-C {lab_pin.sym} 180 2350 0 0 {name=l190 lab=SL2}
-C {lab_pin.sym} 220 2380 0 0 {name=l191 lab=G2B}
-C {lab_pin.sym} 220 2350 0 0 {name=l192 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 2350 0 0 {name=MNG2BN1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 2320 0 0 {name=l193 lab=G2B}
-C {lab_pin.sym} 680 2350 0 0 {name=l194 lab=ENB}
-C {lab_pin.sym} 720 2380 0 0 {name=l195 lab=VSS}
-C {lab_pin.sym} 720 2350 0 0 {name=l196 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2350 0 0 {name=MNG2BN2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 2320 0 0 {name=l197 lab=G2B}
-C {lab_pin.sym} 1180 2350 0 0 {name=l198 lab=SL2}
-C {lab_pin.sym} 1220 2380 0 0 {name=l199 lab=VSS}
-C {lab_pin.sym} 1220 2350 0 0 {name=l200 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2350 0 0 {name=MNG2P1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 2320 0 0 {name=l201 lab=VDD}
-C {lab_pin.sym} 1680 2350 0 0 {name=l202 lab=ENB}
-C {lab_pin.sym} 1720 2380 0 0 {name=l203 lab=NG2}
-C {lab_pin.sym} 1720 2350 0 0 {name=l204 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2350 0 0 {name=MNG2P2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 2320 0 0 {name=l205 lab=NG2}
-C {lab_pin.sym} 2180 2350 0 0 {name=l206 lab=SL2B}
-C {lab_pin.sym} 2220 2380 0 0 {name=l207 lab=G2}
-C {lab_pin.sym} 2220 2350 0 0 {name=l208 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2350 0 0 {name=MNG2N1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2720 2320 0 0 {name=l209 lab=G2}
-C {lab_pin.sym} 2680 2350 0 0 {name=l210 lab=ENB}
-C {lab_pin.sym} 2720 2380 0 0 {name=l211 lab=VSS}
-C {lab_pin.sym} 2720 2350 0 0 {name=l212 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=MNG2N2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2570 0 0 {name=l213 lab=G2}
-C {lab_pin.sym} 180 2600 0 0 {name=l214 lab=SL2B}
-C {lab_pin.sym} 220 2630 0 0 {name=l215 lab=VSS}
-C {lab_pin.sym} 220 2600 0 0 {name=l216 lab=VSS}
-T {GENERATED by tools/sch/ptat_gen.py: edit that file, not this one.} 200 2850 0 0 0.3 0.3 {}
-T {ptat_gen: self-biased PTAT core, npn13G2 1:8, collectors straight under the PMOS mirror (one V_BE + one V_DS,sat).} 200 2890 0 0 0.3 0.3 {}
-T {Needs the start-up block: it senses SP and sinks current from SP while the core is down. 18 uA at typ.} 200 2930 0 0 0.3 0.3 {}
-T {V_PT = I_PTAT x RPT (PTAT), V_CT = 0.533 V_BE3 (CTAT); equal at 27 C, so the loop PT-T0..T7-CT carries no current at 27 C:} 200 2970 0 0 0.3 0.3 {}
-T {every code gives the same VBPU at 27 C (pivot). VBPU - VREF = k(SL) (V_PT - V_CT) unloaded; k(SL) = (3.5 - SL) x RS / loop.} 200 3010 0 0 0.3 0.3 {}
-T {SL 0 = tap T0 (V_PT side): VBPU higher at hot; SL 7 = T7: VBPU lower at hot. Slope step 30 uV/K per code (+-105 uV/K at SL 0 and 7).} 200 3050 0 0 0.3 0.3 {}
-T {VREF ~0.363 V at 27 C with zero TC (its level, set by RPT and RA/RB, centres V_R at 0.95 V): it is the point of the loop where the PTAT and CTAT slopes cancel, so the ring rail VR = VREF + V_SG,F does not follow temperature.} 200 3090 0 0 0.3 0.3 {}
-T {Tap Thevenin resistance ~50 to 60 k (loop 0.24 M): the opamp input gate kicks VBPU while the opamp slews.} 200 3130 0 0 0.3 0.3 {}
-T {EN low: SP to VDD (all mirrors off), NQ1 and VBPU to VSS; the loop and the divider discharge through RPT and RB.} 200 3170 0 0 0.3 0.3 {}
+T {Q4 Nx=1: diode at ~4.3 uA, V_BE4 ~0.69 V at 27 C, -1.17 mV/K} 1740 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2200 1350 0 0 {name=RRA w=0.5u l=300u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2200 1320 0 0 {name=l109 lab=PT}
+C {lab_pin.sym} 2200 1380 0 0 {name=l110 lab=VREF}
+T {RRA w=0.5u l=300u, ~150 k: PTAT arm of the V_REF star (weight ~0.58); no current at 27 C, where VREF = V_PT} 2240 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 1350 0 0 {name=RRB w=0.5u l=804.6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2700 1320 0 0 {name=l111 lab=NQ4}
+C {lab_pin.sym} 2700 1380 0 0 {name=l112 lab=VREF}
+T {RRB w=0.5u l=804.6u, ~400 k: CTAT arm (weight ~0.22); RRB/RRG set the level, RRA/RRB the slope: VREF +0.20 mV/K} 2740 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 1600 0 0 {name=RRG w=0.5u l=854.0u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 1570 0 0 {name=l113 lab=VREF}
+C {lab_pin.sym} 200 1630 0 0 {name=l114 lab=VSS}
+T {RRG w=0.5u l=854.0u, ~430 k: arm to VSS; star Thevenin ~85 k into the regulator's follower gate} 240 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=MX10a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1570 0 0 {name=l115 lab=T0}
+C {lab_pin.sym} 680 1600 0 0 {name=l116 lab=SL0B}
+C {lab_pin.sym} 720 1630 0 0 {name=l117 lab=X10}
+C {lab_pin.sym} 720 1600 0 0 {name=l118 lab=VSS}
+T {mux level 1 (SL0): NMOS pass, taps at ~0.35 V, gate at VDD; VBPU drives a MOS gate, so R_on is free} 740 1640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1600 0 0 {name=MX10b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1570 0 0 {name=l119 lab=T1}
+C {lab_pin.sym} 1180 1600 0 0 {name=l120 lab=SL0}
+C {lab_pin.sym} 1220 1630 0 0 {name=l121 lab=X10}
+C {lab_pin.sym} 1220 1600 0 0 {name=l122 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1600 0 0 {name=MX11a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1570 0 0 {name=l123 lab=T2}
+C {lab_pin.sym} 1680 1600 0 0 {name=l124 lab=SL0B}
+C {lab_pin.sym} 1720 1630 0 0 {name=l125 lab=X11}
+C {lab_pin.sym} 1720 1600 0 0 {name=l126 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1600 0 0 {name=MX11b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1570 0 0 {name=l127 lab=T3}
+C {lab_pin.sym} 2180 1600 0 0 {name=l128 lab=SL0}
+C {lab_pin.sym} 2220 1630 0 0 {name=l129 lab=X11}
+C {lab_pin.sym} 2220 1600 0 0 {name=l130 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1600 0 0 {name=MX12a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 1570 0 0 {name=l131 lab=T4}
+C {lab_pin.sym} 2680 1600 0 0 {name=l132 lab=SL0B}
+C {lab_pin.sym} 2720 1630 0 0 {name=l133 lab=X12}
+C {lab_pin.sym} 2720 1600 0 0 {name=l134 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1850 0 0 {name=MX12b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1820 0 0 {name=l135 lab=T5}
+C {lab_pin.sym} 180 1850 0 0 {name=l136 lab=SL0}
+C {lab_pin.sym} 220 1880 0 0 {name=l137 lab=X12}
+C {lab_pin.sym} 220 1850 0 0 {name=l138 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1850 0 0 {name=MX13a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1820 0 0 {name=l139 lab=T6}
+C {lab_pin.sym} 680 1850 0 0 {name=l140 lab=SL0B}
+C {lab_pin.sym} 720 1880 0 0 {name=l141 lab=X13}
+C {lab_pin.sym} 720 1850 0 0 {name=l142 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1850 0 0 {name=MX13b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1820 0 0 {name=l143 lab=T7}
+C {lab_pin.sym} 1180 1850 0 0 {name=l144 lab=SL0}
+C {lab_pin.sym} 1220 1880 0 0 {name=l145 lab=X13}
+C {lab_pin.sym} 1220 1850 0 0 {name=l146 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1850 0 0 {name=MX20a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 1820 0 0 {name=l147 lab=X10}
+C {lab_pin.sym} 1680 1850 0 0 {name=l148 lab=SL1B}
+C {lab_pin.sym} 1720 1880 0 0 {name=l149 lab=X20}
+C {lab_pin.sym} 1720 1850 0 0 {name=l150 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 1850 0 0 {name=MX20b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 1820 0 0 {name=l151 lab=X11}
+C {lab_pin.sym} 2180 1850 0 0 {name=l152 lab=SL1}
+C {lab_pin.sym} 2220 1880 0 0 {name=l153 lab=X20}
+C {lab_pin.sym} 2220 1850 0 0 {name=l154 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1850 0 0 {name=MX21a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 1820 0 0 {name=l155 lab=X12}
+C {lab_pin.sym} 2680 1850 0 0 {name=l156 lab=SL1B}
+C {lab_pin.sym} 2720 1880 0 0 {name=l157 lab=X21}
+C {lab_pin.sym} 2720 1850 0 0 {name=l158 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2100 0 0 {name=MX21b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2070 0 0 {name=l159 lab=X13}
+C {lab_pin.sym} 180 2100 0 0 {name=l160 lab=SL1}
+C {lab_pin.sym} 220 2130 0 0 {name=l161 lab=X21}
+C {lab_pin.sym} 220 2100 0 0 {name=l162 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2100 0 0 {name=MX3a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 2070 0 0 {name=l163 lab=X20}
+C {lab_pin.sym} 680 2100 0 0 {name=l164 lab=G2B}
+C {lab_pin.sym} 720 2130 0 0 {name=l165 lab=VBPU}
+C {lab_pin.sym} 720 2100 0 0 {name=l166 lab=VSS}
+T {mux level 3 (SL2), gated by EN: off when EN low} 740 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MX3b w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2070 0 0 {name=l167 lab=X21}
+C {lab_pin.sym} 1180 2100 0 0 {name=l168 lab=G2}
+C {lab_pin.sym} 1220 2130 0 0 {name=l169 lab=VBPU}
+C {lab_pin.sym} 1220 2100 0 0 {name=l170 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2100 0 0 {name=MXPD w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 2070 0 0 {name=l171 lab=VBPU}
+C {lab_pin.sym} 1680 2100 0 0 {name=l172 lab=ENB}
+C {lab_pin.sym} 1720 2130 0 0 {name=l173 lab=VSS}
+C {lab_pin.sym} 1720 2100 0 0 {name=l174 lab=VSS}
+T {EN low: VBPU to VSS} 1740 2140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2100 0 0 {name=MISP0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 2070 0 0 {name=l175 lab=VDD}
+C {lab_pin.sym} 2180 2100 0 0 {name=l176 lab=SL0}
+C {lab_pin.sym} 2220 2130 0 0 {name=l177 lab=SL0B}
+C {lab_pin.sym} 2220 2100 0 0 {name=l178 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2100 0 0 {name=MISN0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 2070 0 0 {name=l179 lab=SL0B}
+C {lab_pin.sym} 2680 2100 0 0 {name=l180 lab=SL0}
+C {lab_pin.sym} 2720 2130 0 0 {name=l181 lab=VSS}
+C {lab_pin.sym} 2720 2100 0 0 {name=l182 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 2350 0 0 {name=MISP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 2320 0 0 {name=l183 lab=VDD}
+C {lab_pin.sym} 180 2350 0 0 {name=l184 lab=SL1}
+C {lab_pin.sym} 220 2380 0 0 {name=l185 lab=SL1B}
+C {lab_pin.sym} 220 2350 0 0 {name=l186 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2350 0 0 {name=MISN1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 2320 0 0 {name=l187 lab=SL1B}
+C {lab_pin.sym} 680 2350 0 0 {name=l188 lab=SL1}
+C {lab_pin.sym} 720 2380 0 0 {name=l189 lab=VSS}
+C {lab_pin.sym} 720 2350 0 0 {name=l190 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2350 0 0 {name=MISP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2320 0 0 {name=l191 lab=VDD}
+C {lab_pin.sym} 1180 2350 0 0 {name=l192 lab=SL2}
+C {lab_pin.sym} 1220 2380 0 0 {name=l193 lab=SL2B}
+C {lab_pin.sym} 1220 2350 0 0 {name=l194 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 2350 0 0 {name=MISN2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1720 2320 0 0 {name=l195 lab=SL2B}
+C {lab_pin.sym} 1680 2350 0 0 {name=l196 lab=SL2}
+C {lab_pin.sym} 1720 2380 0 0 {name=l197 lab=VSS}
+C {lab_pin.sym} 1720 2350 0 0 {name=l198 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 2350 0 0 {name=MNG2BP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 2320 0 0 {name=l199 lab=VDD}
+C {lab_pin.sym} 2180 2350 0 0 {name=l200 lab=ENB}
+C {lab_pin.sym} 2220 2380 0 0 {name=l201 lab=NG2B}
+C {lab_pin.sym} 2220 2350 0 0 {name=l202 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 2350 0 0 {name=MNG2BP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2720 2320 0 0 {name=l203 lab=NG2B}
+C {lab_pin.sym} 2680 2350 0 0 {name=l204 lab=SL2}
+C {lab_pin.sym} 2720 2380 0 0 {name=l205 lab=G2B}
+C {lab_pin.sym} 2720 2350 0 0 {name=l206 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 2600 0 0 {name=MNG2BN1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 2570 0 0 {name=l207 lab=G2B}
+C {lab_pin.sym} 180 2600 0 0 {name=l208 lab=ENB}
+C {lab_pin.sym} 220 2630 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 220 2600 0 0 {name=l210 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2600 0 0 {name=MNG2BN2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 2570 0 0 {name=l211 lab=G2B}
+C {lab_pin.sym} 680 2600 0 0 {name=l212 lab=SL2}
+C {lab_pin.sym} 720 2630 0 0 {name=l213 lab=VSS}
+C {lab_pin.sym} 720 2600 0 0 {name=l214 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2600 0 0 {name=MNG2P1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 2570 0 0 {name=l215 lab=VDD}
+C {lab_pin.sym} 1180 2600 0 0 {name=l216 lab=ENB}
+C {lab_pin.sym} 1220 2630 0 0 {name=l217 lab=NG2}
+C {lab_pin.sym} 1220 2600 0 0 {name=l218 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 2600 0 0 {name=MNG2P2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1720 2570 0 0 {name=l219 lab=NG2}
+C {lab_pin.sym} 1680 2600 0 0 {name=l220 lab=SL2B}
+C {lab_pin.sym} 1720 2630 0 0 {name=l221 lab=G2}
+C {lab_pin.sym} 1720 2600 0 0 {name=l222 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 2600 0 0 {name=MNG2N1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 2570 0 0 {name=l223 lab=G2}
+C {lab_pin.sym} 2180 2600 0 0 {name=l224 lab=ENB}
+C {lab_pin.sym} 2220 2630 0 0 {name=l225 lab=VSS}
+C {lab_pin.sym} 2220 2600 0 0 {name=l226 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2600 0 0 {name=MNG2N2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2720 2570 0 0 {name=l227 lab=G2}
+C {lab_pin.sym} 2680 2600 0 0 {name=l228 lab=SL2B}
+C {lab_pin.sym} 2720 2630 0 0 {name=l229 lab=VSS}
+C {lab_pin.sym} 2720 2600 0 0 {name=l230 lab=VSS}
+T {GENERATED by tools/sch/ptat_gen.py: edit that file, not this one.} 200 3100 0 0 0.3 0.3 {}
+T {ptat_gen: self-biased PTAT core, npn13G2 1:8, collectors straight under the PMOS mirror (one V_BE + one V_DS,sat).} 200 3140 0 0 0.3 0.3 {}
+T {Needs the start-up block: it senses SP and sinks current from SP while the core is down. 23 uA at typ.} 200 3180 0 0 0.3 0.3 {}
+T {V_PT = I_PTAT x RPT (PTAT), V_CT = 0.533 V_BE3 (CTAT); equal at 27 C, so the loop PT-T0..T7-CT carries no current at 27 C:} 200 3220 0 0 0.3 0.3 {}
+T {every code gives the same VBPU at 27 C (pivot), and VREF = V_PT there too. VBPU - VC = k(SL) (V_PT - V_CT); k(SL) = (3.5 - SL) x RS / loop.} 200 3260 0 0 0.3 0.3 {}
+T {SL 0 = tap T0 (V_PT side): VBPU higher at hot; SL 7 = T7: VBPU lower at hot. Step 35 uV/K per code; VBPU - VREF = +159 (SL 0) to -86 (SL 7) uV/K.} 200 3300 0 0 0.3 0.3 {}
+T {VREF ~0.363 V at 27 C (its level centres V_R at 0.95 V), +0.20 mV/K, -0.15 uV/K^2: a star of PT, NQ4 (Q4 near a PTAT current) and VSS.} 200 3340 0 0 0.3 0.3 {}
+T {Its slope and the tilt of VBPU about it are the two curvature levers of this cell (design notes, ptat_gen): the tilt carries the bow of the} 200 3380 0 0 0.3 0.3 {}
+T {string (Q3 near zero current) into V_SG,P = V_R - V_BP, which bows the other way to the references; VREF itself stays nearly straight.} 200 3420 0 0 0.3 0.3 {}
+T {Tap Thevenin resistance ~50 to 70 k (loop 0.24 M): the opamp input gate kicks VBPU while the opamp slews. VREF Thevenin ~85 k.} 200 3460 0 0 0.3 0.3 {}
+T {EN low: SP to VDD (all mirrors off), NQ1 and VBPU to VSS; the loop, the divider and the VREF star discharge through RPT, RB and RRG.} 200 3500 0 0 0.3 0.3 {}

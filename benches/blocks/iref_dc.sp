@@ -14,7 +14,7 @@ X1 VDD 0 EN TR0 TR1 TR2 TR3 TR4 SI IN IF IOA iref
 VLN IN 0 0.45
 VLF IF 0 0.45
 VLO IOA 0 0.45
-.nodeset v(X1.Y)=0.28 v(X1.Z)=0.42 v(SI)=0.62 v(X1.SC)=0.36 v(X1.VCP)=0.36 v(X1.YB)=0.66 v(X1.R1T)=0.08 v(X1.M2D)=0.25 v(X1.R2T)=0.55 v(X1.P1D)=0.92 v(X1.P3D)=0.92 v(X1.P4D)=0.92 v(X1.N1)=0.96 v(X1.F1)=0.96 v(X1.O1)=0.96 v(X1.PCS)=1.2 v(X1.ENB)=0
+.nodeset v(X1.Y)=0.23 v(X1.Z)=0.28 v(SI)=0.62 v(X1.SC)=0.6 v(X1.VCP)=0.42 v(X1.YB)=0.19 v(X1.VB)=0.6 v(X1.R1T)=0.07 v(X1.M2D)=0.3 v(X1.P1D)=0.92 v(X1.P3D)=0.92 v(X1.P4D)=0.92 v(X1.N1)=0.96 v(X1.F1)=0.96 v(X1.O1)=0.96 v(X1.PCS)=1.2 v(X1.ENB)=0
 .control
 * --- temperature at TR 0, 16, 31
 foreach c 0 16 31

@@ -1,4 +1,4 @@
-iref_stab: CTAT loop gain of iref (Z -> M5 -> SC -> P4 -> YB -> Q3 -> Z), loop opened at the gate of M5
+iref_stab: CTAT loop gain of iref (Z -> M5 -> SC -> P4 -> YB -> MQ3 -> Z), loop opened at the gates of M5 and its self-cascode top M5T
 * The loop sits inside the cell, so the control block copies the cell's netlist as the runner included it
 * (netlist/iref.spice) into brk.sp with M5's gate on a break node BG: L 1 GH from Z closes it at DC (the
 * operating point is the closed loop's), C 1 F injects the AC test signal; T = -v(Z)/v(BG).
@@ -18,7 +18,7 @@ iref_stab: CTAT loop gain of iref (Z -> M5 -> SC -> P4 -> YB -> Q3 -> Z), loop o
 *@ XMLN IN IN 0 0 sg13_lv_nmos w=2u l=1u
 *@ XMLF IF IF 0 0 sg13_lv_nmos w=2u l=1u
 *@ XMLO IOA IOA 0 0 sg13_lv_nmos w=1u l=1u
-*@ .nodeset v(X1.Y)=0.24 v(X1.Z)=0.31 v(BG)=0.31 v(SI)=0.62 v(X1.SC)=0.55 v(X1.VCP)=0.33 v(X1.YB)=0.66 v(X1.R1T)=0.08 v(X1.M2D)=0.28 v(X1.R2T)=0.55 v(X1.P1D)=0.92 v(X1.P3D)=0.92 v(X1.P4D)=0.92 v(X1.N1)=0.96 v(X1.F1)=0.96 v(X1.O1)=0.96 v(X1.PCS)=1.2 v(X1.ENB)=0
+*@ .nodeset v(X1.Y)=0.23 v(X1.Z)=0.28 v(BG)=0.28 v(SI)=0.62 v(X1.SC)=0.6 v(X1.VCP)=0.42 v(X1.YB)=0.19 v(X1.VB)=0.6 v(X1.R1T)=0.07 v(X1.M2D)=0.3 v(X1.P1D)=0.92 v(X1.P3D)=0.92 v(X1.P4D)=0.92 v(X1.N1)=0.96 v(X1.F1)=0.96 v(X1.O1)=0.96 v(X1.PCS)=1.2 v(X1.ENB)=0
 *@ .control
 *@ let pmw = 360
 *@ let ugw = 0
@@ -65,7 +65,7 @@ RO IOA 0 1meg
 *A   while ((getline ln < cell) > 0) {
 *A     n = split(ln, f, " ")
 *A     if (f[1] == ".subckt" && f[2] == "iref") { on = 1; sub(/ iref /, " irefb ", ln); ln = ln " BG BX" }
-*A     if (on && f[1] == "XM5") { f[3] = "BG"; ln = f[1]; for (i = 2; i <= n; i++) ln = ln " " f[i] }
+*A     if (on && (f[1] == "XM5" || f[1] == "XM5T")) { f[3] = "BG"; ln = f[1]; for (i = 2; i <= n; i++) ln = ln " " f[i] }
 *A     if (on && f[1] == ".ends") { print "LBRK Z BG 1e9" > "brk.sp"; print "CBRK BG BX 1"  > "brk.sp"}
 *A     if (on) print ln > "brk.sp"
 *A     if (f[1] == ".ends") on = 0

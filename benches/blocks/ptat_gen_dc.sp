@@ -1,4 +1,4 @@
-ptat_gen_dc: PTAT core, VREF and VBPU for every slope code from -20 to 85 C; pivot, slope step, headroom
+ptat_gen_dc: PTAT core, VREF and VBPU for every slope code from -20 to 85 C; pivot, slope step, curvatures, headroom
 * Each code is one DC sweep of temperature from -20 C (the first point starts from the .nodeset;
 * start-up is another block, and ptat_gen_tran.sp shows the core holds after a kick).
 VDD vdd 0 {vdd}
@@ -7,12 +7,13 @@ VSL0 sl0 0 0
 VSL1 sl1 0 0
 VSL2 sl2 0 0
 X1 vdd 0 en sl0 sl1 sl2 sp vref vbpu ptat_gen
-.nodeset v(sp)=0.55 v(x1.nq1)=0.75 v(x1.ne)=0.046 v(x1.pt)=0.30 v(x1.t0)=0.32 v(x1.ct)=0.37 v(x1.nq3)=0.75 v(vref)=0.30 v(vbpu)=0.30
+.nodeset v(sp)=0.55 v(x1.nq1)=0.75 v(x1.ne)=0.046 v(x1.pt)=0.30 v(x1.t0)=0.32 v(x1.ct)=0.37 v(x1.nq3)=0.75 v(x1.nq4)=0.70 v(vref)=0.30 v(vbpu)=0.30
 .options method=gear reltol=1e-4 itl1=1000
 .save v(vdd) v(vref) v(vbpu) v(sp) v(x1.ne) v(x1.pt) v(x1.ct) i(vdd)
 .save @n.x1.xm1.nsg13_lv_pmos[ids] @n.x1.xm1.nsg13_lv_pmos[vds] @n.x1.xm1.nsg13_lv_pmos[vdss]
 .save @n.x1.xmct.nsg13_lv_pmos[vds] @n.x1.xmct.nsg13_lv_pmos[vdss]
 .save @n.x1.xmpt.nsg13_lv_pmos[vds] @n.x1.xmpt.nsg13_lv_pmos[vdss]
+.save @n.x1.xmr4.nsg13_lv_pmos[vds] @n.x1.xmr4.nsg13_lv_pmos[vdss]
 .control
 * figure vectors live in the const plot, so they outlive each sweep's own plot
 setplot const
@@ -42,6 +43,7 @@ while c < 8
     let m_m1 = (dc1.@n.x1.xm1.nsg13_lv_pmos[vds] - dc1.@n.x1.xm1.nsg13_lv_pmos[vdss]) * 1000
     let m_mct = (dc1.@n.x1.xmct.nsg13_lv_pmos[vds] - dc1.@n.x1.xmct.nsg13_lv_pmos[vdss]) * 1000
     let m_mpt = (dc1.@n.x1.xmpt.nsg13_lv_pmos[vds] - dc1.@n.x1.xmpt.nsg13_lv_pmos[vdss]) * 1000
+    let m_mr4 = (dc1.@n.x1.xmr4.nsg13_lv_pmos[vds] - dc1.@n.x1.xmr4.nsg13_lv_pmos[vdss]) * 1000
     let vce8 = (dc1.sp - dc1.x1.ne) * 1000
     let c = 1
     continue
@@ -66,8 +68,12 @@ let vref_m20_v = vr[0]
 let vref_27_v = vr[47]
 let vref_85_v = vr[105]
 let vref_tc_mv_per_k = (vr[105] - vr[0]) / 105 * 1000
-* bow: VREF's spread over -20..85 C (the V_BE curvature that the end-point slope does not show)
-let vref_bow_mv = (vecmax(vr) - vecmin(vr)) * 1000
+* curvature: the quadratic through -20, 27 and 85 C (its x^2 coefficient, exact for a parabola);
+* bow: the largest departure of VREF from the straight line through its -20 and 85 C values
+let vref_curv_uv_per_k2 = ((vr[105] - vr[47]) / 58 - (vr[47] - vr[0]) / 47) / 105 * 1e6
+let ramp = vector(106) / 105
+let vline = vr[0] + (vr[105] - vr[0]) * ramp
+let vref_bow_mv = vecmax(abs(vr - vline)) * 1000
 let i_ptat_m20_ua = ipt[0]
 let i_ptat_27_ua = ipt[47]
 let i_ptat_85_ua = ipt[105]
@@ -76,7 +82,7 @@ let vct_27_v = vct[47]
 let vpt_tc_mv_per_k = (vpt[105] - vpt[0]) / 105 * 1000
 let vct_tc_mv_per_k = (vct[105] - vct[0]) / 105 * 1000
 let idd_27_ua_dc = idd[47]
-print vref_m20_v vref_27_v vref_85_v vref_tc_mv_per_k vref_bow_mv i_ptat_m20_ua i_ptat_27_ua i_ptat_85_ua vpt_27_v vct_27_v vpt_tc_mv_per_k vct_tc_mv_per_k idd_27_ua_dc
+print vref_m20_v vref_27_v vref_85_v vref_tc_mv_per_k vref_curv_uv_per_k2 vref_bow_mv i_ptat_m20_ua i_ptat_27_ua i_ptat_85_ua vpt_27_v vct_27_v vpt_tc_mv_per_k vct_tc_mv_per_k idd_27_ua_dc
 let vbpu_sl0_m20_v = vb[0]
 let vbpu_sl0_27_v = vb[1]
 let vbpu_sl0_85_v = vb[2]
@@ -126,6 +132,11 @@ let dslope_sl7_uv_per_k = ((vb[23] - vr[105]) - (vb[21] - vr[0])) / 105 * 1e6
 let pivot_sl7_uv = (vb[22] - vr[47]) * 1e6
 print vbpu_sl7_m20_v vbpu_sl7_27_v vbpu_sl7_85_v dslope_sl7_uv_per_k pivot_sl7_uv
 let slope_step_uv_per_k = (dslope_sl0_uv_per_k - dslope_sl7_uv_per_k) / 7
+* curvature of the tilt VBPU - VREF (the bow that it carries into V_SG,P), as for VREF above
+let tilt_curv_sl0_uv_per_k2 = (((vb[2] - vr[105]) - (vb[1] - vr[47])) / 58 - ((vb[1] - vr[47]) - (vb[0] - vr[0])) / 47) / 105 * 1e6
+let tilt_curv_sl3_uv_per_k2 = (((vb[11] - vr[105]) - (vb[10] - vr[47])) / 58 - ((vb[10] - vr[47]) - (vb[9] - vr[0])) / 47) / 105 * 1e6
+let tilt_curv_sl7_uv_per_k2 = (((vb[23] - vr[105]) - (vb[22] - vr[47])) / 58 - ((vb[22] - vr[47]) - (vb[21] - vr[0])) / 47) / 105 * 1e6
+print tilt_curv_sl0_uv_per_k2 tilt_curv_sl3_uv_per_k2 tilt_curv_sl7_uv_per_k2
 let pv = vector(8)
 let pv[0] = abs(pivot_sl0_uv)
 let pv[1] = abs(pivot_sl1_uv)
@@ -140,12 +151,14 @@ let pivot_err_27_uv = vecmax(pv)
 let margin_m1_mv = m_m1[0]
 let margin_mct_mv = m_mct[0]
 let margin_mpt_mv = m_mpt[0]
+let margin_mr4_mv = m_mr4[0]
 let vce_q8_mv = vce8[0]
-let mg = vector(3)
+let mg = vector(4)
 let mg[0] = margin_m1_mv
 let mg[1] = margin_mct_mv
 let mg[2] = margin_mpt_mv
+let mg[3] = margin_mr4_mv
 let margin_min_mv = vecmin(mg)
-print slope_step_uv_per_k pivot_err_27_uv margin_m1_mv margin_mct_mv margin_mpt_mv margin_min_mv vce_q8_mv
+print slope_step_uv_per_k pivot_err_27_uv margin_m1_mv margin_mct_mv margin_mpt_mv margin_mr4_mv margin_min_mv vce_q8_mv
 .endc
 .end

@@ -9,55 +9,71 @@ for k, n in [("io", "VDD"), ("io", "VSS"), ("in", "EN"), ("in", "TR0"), ("in", "
              ("in", "TR3"), ("in", "TR4"), ("io", "SI"), ("out", "IN"), ("out", "IF"), ("out", "IOA")]:
     s.port(k, n)
 T = s.text
-T("iref: self-biased reference, I = a*I_PTAT + V_BE/R2 (first-order compensated, about -150 ppm/K at TR 16).")
-T("PTAT: NMOS Widlar pair M1 (1x) / M2 (8x), R1 at M2 source, unit PMOS mirror P1/P2 (w=2u l=2u, 2.5 uA): I_PTAT = n V_T ln 8 / R1.")
-T("CTAT: npn Q3 (collector Z fed by P3) with loop Z -> M5 -> P5 (SC) -> P4 -> YB puts V_BE(Q3) on R2. Z is current-mode: diode M5D takes I(P3) - Ic(Q3), M5 copies it.")
-T("Sum: P4 supplies V_BE/R2 + I(M6), M6 = PTAT copy of M1 sinking from YB; outputs mirror P4 (gate SC), cascoded at VCP.")
-T("Headroom: every branch is one V_GS or V_BE plus one V_DS,sat (D6). Trim: R1 and R2 = Rmin + (31-code) dR, matched binary segments.")
-T("EN low: SI, SC to VDD; Y, YB, Z, VCP to VSS; cascode-bias branch opened by PCS. Kick/sense node: SI (startup).")
+T("iref: self-biased reference, I = a*I_PTAT + V_GS(MQ3)/R2 (first-order compensated: I_N about -235 ppm/K at TR 16, iref_dc typ).")
+T("PTAT: NMOS Widlar pair M1 (1x) / M2 (8x), R1 at M2 source, unit PMOS mirror P1/P2 (w=4u l=4u, 2.5 uA): I_PTAT = n V_T ln 8 / R1.")
+T("CTAT: weak-inversion NMOS MQ3 (drain Z fed by P3) with loop Z -> M5 -> P5 (SC) -> P4 -> YB -> MQ3 puts V_GS(MQ3) ~0.2 V on R2. Z: diode M5D takes I(P3) - I(MQ3), M5 copies it.")
+T("Why a MOS V_GS, not a V_BE: the ring is partly switch-limited, so at constant current it runs -12 % at ss and +10 % at ff (ring bench).")
+T("V_GS(MQ3) moves about +-30 mV with the NMOS corner, so I_N rises 12.6 % at ss and falls 12.2 % at ff: untrimmed f, ss..ff, 1.04 (it was 1.27 with a V_BE).")
+T("Loop ratio K = I(P4)/I(M5D) = 4 keeps I(MQ3) = I(P3) - I(P4)/4 close to PTAT, so V_GS(MQ3) stays nearly straight in T (K = 2: b of I_N -1.2, K = 4: +0.7 ppm/K^2).")
+T("Sum: P4 supplies V_GS/R2 + I(M6), M6 = PTAT copy of M1 sinking from YB; outputs mirror P4 (gate SC), cascoded at VCP.")
+T("Headroom: every branch is one V_GS plus one V_DS,sat (D6). EN low: SI, SC to VDD; Y, YB, Z, VCP, VB to VSS; cascode-bias branch opened by PCS.")
+T("Trim: R1 and R2 are the same 2-piece network (their ratio, so the TC, is the same at every code). TR4 = 0: R = Rf + D4 + (15-k)(dA+dB); TR4 = 1: R = Rf + (15-k)dB,")
+T("k = TR3..TR0. Chain B (binary, one switch a segment) is always in; chain A (binary, dA = 0.145 dB, one switch a segment) and D4 are bypassed by one TR4")
+T("switch. The lower half's LSB is 1.15x the upper half's, so the f steps stay within 0.83-1.01 % (R1 tables, typ, slow, fast) over a 1.32 span; one binary R of that span gives")
+T("0.77-1.08 % (computed on the same tables): it cannot keep every step near 1 %, which a trim to +-0.5 % needs. Lengths: typ fit of the kit's rppd incl. switch R_on.")
 # inverted enable
 s.dev("nmos", "MI1", {"D": "ENB", "G": "EN", "S": "VSS", "B": "VSS"}, "inverter, own ENB", w="0.5u", l="0.13u")
 s.dev("pmos", "MI2", {"D": "ENB", "G": "EN", "S": "VDD", "B": "VDD"}, "inverter", w="0.5u", l="0.13u")
 # PTAT core
-s.dev("pmos", "P1", {"S": "VDD", "G": "SI", "D": "P1D", "B": "VDD"}, "unit 2u/2u, 2.5 uA, matched to P2", w="2u", l="2u")
+s.dev("pmos", "P1", {"S": "VDD", "G": "SI", "D": "P1D", "B": "VDD"}, "unit 4u/4u, 2.5 uA, matched to P2: 16 um^2 (2u/2u: P1/P2 gave 0.6 % of I_N sigma)", w="4u", l="4u")
 s.dev("pmos", "PC1", {"S": "P1D", "G": "VCP", "D": "Y", "B": "VDD"}, "cascode: P1 V_DS fixed vs VDD", w="2u", l="0.5u")
-s.dev("pmos", "P2", {"S": "VDD", "G": "SI", "D": "SI", "B": "VDD"}, "unit diode 2u/2u, V_SG ~0.57 V; SI = sense/kick", w="2u", l="2u")
-s.dev("nmos", "M1", {"D": "Y", "G": "Y", "S": "VSS", "B": "VSS"}, "Widlar 1x, 8u/2u: moderate inversion at 2.5 uA, Y ~0.27 V; L=2u keeps DIBL low (VDD push)", w="8u", l="2u")
-s.dev("nmos", "MC2", {"D": "SI", "G": "R2T", "S": "M2D", "B": "VSS"}, "NMOS cascode: holds M2's V_DS ~0.2 V against VDD (DIBL gave 1.2 %/120 mV); gate at the R2 tap (0.82 V_BE); 6u/1u, not 16u/0.5u: its off leak from SI (at VDD) was 147 nA at fast", w="6u", l="1u", ng=2)
+s.dev("pmos", "P2", {"S": "VDD", "G": "SI", "D": "SI", "B": "VDD"}, "unit diode 4u/4u, V_SG ~0.58 V; SI = sense/kick", w="4u", l="4u")
+s.dev("nmos", "M1", {"D": "Y", "G": "Y", "S": "VSS", "B": "VSS"}, "Widlar 1x, 8u/2u: moderate inversion at 2.5 uA, Y ~0.23 V; L=2u keeps DIBL low (VDD push); at l=3u the pair left its regime at ss, -20 C", w="8u", l="2u")
+s.dev("nmos", "MC2", {"D": "SI", "G": "VB", "S": "M2D", "B": "VSS"}, "NMOS cascode: holds M2's V_DS against VDD (DIBL gave 1.2 %/120 mV); gate on VB (MB); 6u/1u, not 16u/0.5u: its off leak from SI (at VDD) was 147 nA at fast", w="6u", l="1u", ng=2)
 s.dev("nmos", "M2", {"D": "M2D", "G": "Y", "S": "R1T", "B": "VSS"}, "Widlar 8x (K=8), 8 fingers of 8u/2u; its V_DS follows VDD, so L=2u", w="64u", l="2u", ng=8)
 # CTAT loop
-s.dev("pmos", "P3", {"S": "VDD", "G": "SI", "D": "P3D", "B": "VDD"}, "half unit 1u/2u, I(P3) ~1.27 uA = Ic(Q3) ~0.4 uA + I(M5D) ~0.87 uA", w="1u", l="2u")
+s.dev("pmos", "P3", {"S": "VDD", "G": "SI", "D": "P3D", "B": "VDD"}, "half unit 2u/4u, I(P3) ~1.27 uA = I(MQ3) ~0.9 uA + I(M5D) ~0.36 uA", w="2u", l="4u")
 s.dev("pmos", "PC3", {"S": "P3D", "G": "VCP", "D": "Z", "B": "VDD"}, "cascode: high gain at Z", w="2u", l="0.5u")
-s.dev("npn", "Q3", {"C": "Z", "B": "YB", "E": "VSS", "S": "VSS"}, "regulated diode: V_BE ~0.66 V, -1.25 mV/K", )
-s.dev("nmos", "M6", {"D": "YB", "G": "Y", "S": "VSS", "B": "VSS"}, "PTAT share into the sum, ratio to M1 sets the TC (~0.5 uA)", w="1.55u", l="2u")
-s.dev("nmos", "M5", {"D": "SC", "G": "Z", "S": "VSS", "B": "VSS"}, "loop inverter, 1/2 of M5D, ~0.43 uA", w="0.5u", l="2u")
-s.dev("nmos", "CYB", {"D": "VSS", "G": "YB", "S": "VSS", "B": "VSS"}, "MOS cap ~1.2 pF on YB (0.66 V, inverted): dominant pole of the CTAT loop (0.75 pF: PM 40 deg at fast; 1.7 pF: a 0.2 us kick no longer starts it at slow TR 31)", w="10u", l="10u")
-s.dev("pmos", "P5", {"S": "VDD", "G": "SC", "D": "SC", "B": "VDD"}, "diode of the sum mirror, W/L 1/4 of P4: ~0.36 uA", w="0.5u", l="2u")
-s.dev("pmos", "P4", {"S": "VDD", "G": "SC", "D": "P4D", "B": "VDD"}, "sum source, 1u/1u = half an output unit, ~1.4 uA; L=1u keeps the SC gate cap small (SC pole ~5 MHz)", w="1u", l="1u")
+s.dev("nmos", "MQ3", {"D": "Z", "G": "YB", "S": "VSS", "B": "VSS"}, "regulated V_GS, 8u/4u in weak inversion: V_GS 0.205 V, -0.39 mV/K at typ; +0.031 V at ss, -0.030 at ff; 32 um^2 (sigma V_T 0.7 mV). At K = 2, 4u/4u gave +770 ppm/K of I_N, 16u/4u -1000; 12u and wider bent I_N(T) at ff (b -2..-19 ppm/K^2)", w="8u", l="4u")
+s.dev("nmos", "M6", {"D": "YB", "G": "Y", "S": "VSS", "B": "VSS"}, "PTAT share into the sum (~0.45 uA), its ratio to M1 sets the TC of I_N: 2.4u -348, 2.5u -280, 2.55u -245 ppm/K (linear fit over -20..85 C, typ, R2 retuned each); l=4u: 10 um^2", w="2.55u", l="4u")
+s.dev("nmos", "M5", {"D": "M5C", "G": "Z", "S": "VSS", "B": "VSS"}, "loop inverter, one unit like M5D, 1u/4u: K = I(P4)/I(M5D) = 1 x 4 = 4, I(MQ3) = I(P3) - I(P4)/4 ~0.9 uA. K = 2 (M5 1/2 of M5D): I(MQ3) a difference at +7500 ppm/K whose log bent I_N (b -1.2..-3.0 ppm/K^2 typ..ss), 13 dB of loop gain; K = 8: 29 dB, PM under 40 deg; units of 2u/8u put ~1 pF on Z (pole near the UGF)", w="1u", l="4u")
+s.dev("nmos", "M5T", {"D": "SC", "G": "Z", "S": "M5C", "B": "VSS"}, "self-cascode top of M5 (64x its W/L: M5 saturated), twin of M5DT: M5 and M5D see the same V_DS. Without it SC (VDD - V_SG) moved M5's V_DS by 120 mV over 1.14-1.26 V, its ratio to M5D by 3 %, YB by 1.5 mV and I_N by 0.8 % (iref_dc, typ); a cascode on VB instead bent I_N(T) (VB rises 1.2 mV/K); a top of 8x W/L left M5 in triode (I_N 0.49 %)", w="8u", l="0.5u")
+s.dev("nmos", "CYB", {"D": "VSS", "G": "YB", "S": "VSS", "B": "VSS"}, "MOS cap on YB (~0.2 V, weakly inverted): dominant pole of the CTAT loop (23 dB): PM 62 deg typ, 57 at ff 85 C, 70 at ss -20 C; 28u/28u: 49-64 deg, 20u/20u: 35-48 deg (istab, a loop-gain deck of this cell)", w="34u", l="34u")
+s.dev("pmos", "P5", {"S": "VDD", "G": "SC", "D": "SC", "B": "VDD"}, "diode of the sum mirror, W/L 1/4 of P4: ~0.36 uA (= I(M5) = I(M5D))", w="1u", l="4u")
+s.dev("pmos", "P4", {"S": "VDD", "G": "SC", "D": "P4D", "B": "VDD"}, "sum source, 2u/2u = half an output unit, ~1.4 uA; 4 um^2 (1u/1u: the outputs' ratio to it gave 2.2 % of I_N sigma)", w="2u", l="2u")
 s.dev("pmos", "PC4", {"S": "P4D", "G": "VCP", "D": "YB", "B": "VDD"}, "cascode: same V_DS as the outputs", w="4u", l="0.5u")
-s.dev("nmos", "M5D", {"D": "Z", "G": "Z", "S": "VSS", "B": "VSS"}, "Z diode, 2 units of M5 (m=2): takes I(P3) - Ic(Q3) ~0.87 uA; Ic/I(M5D) ~0.45 keeps the loop gain low (~22 dB; Ic/I(M5D) 2.7 gave 36 dB, PM 17 deg)", w="0.5u", l="2u", m=2)
+s.dev("nmos", "M5D", {"D": "M5DC", "G": "Z", "S": "VSS", "B": "VSS"}, "Z diode, one unit: takes I(P3) - I(MQ3) = I(P4)/4 ~0.36 uA", w="1u", l="4u")
+s.dev("nmos", "M5DT", {"D": "Z", "G": "Z", "S": "M5DC", "B": "VSS"}, "self-cascode top of the Z diode, twin of M5T", w="8u", l="0.5u")
 # cascode bias
 s.dev("nmos", "MCB", {"D": "VCP", "G": "Y", "S": "VSS", "B": "VSS"}, "cascode-bias sink, ~0.5 uA (PTAT copy)", w="1.6u", l="2u")
-s.dev("pmos", "PCB", {"S": "PCS", "G": "VCP", "D": "VCP", "B": "VDD"}, "long diode: VCP = VDD - V_SG ~0.45 V at slow; P4|PC4 share VDD - V_BE", w="0.5u", l="24u")
+s.dev("pmos", "PCB", {"S": "PCS", "G": "VCP", "D": "VCP", "B": "VDD"}, "long diode: VCP = VDD - V_SG ~0.45 V at slow", w="0.5u", l="24u")
 s.dev("pmos", "PCS", {"S": "VDD", "G": "ENB", "D": "PCS", "B": "VDD"}, "enable switch of the cascode-bias branch", w="1u", l="0.13u")
-# start path (level-sensitive, inside the cell). J says "YB is at its working V_BE": QK, a copy of Q3 on YB, feeds the
-# mirror PKD/PKM (0.15:1) against MJ (a PTAT copy, ~0.008 uA), so J rises once Ic(QK) > ~0.1 Ic(Q3), i.e. YB within ~V_T ln 10
-# of its working value at every corner (a MOS threshold on YB does not track V_BE: it released at 0.47 V of 0.70 V at
-# slow). K = (SI low) AND (J low): while K is high it pulls VCP and SC low, so all cascodes conduct and P4 charges YB
-# hard. When up, the path draws Ic(QK) + I(MJ) + I(MSK) ~0.7 uA; no one-shot, so a later loss of YB restarts it.
-s.dev("npn", "QK", {"C": "QKD", "B": "YB", "E": "VSS", "S": "VSS"}, "YB sense: copy of Q3, Ic ~0.5 uA when up; its V_CE = VDD - V_SG(PKD), never saturated (a saturated QK put ~3 nA of base current on YB: +40 ppm/K)")
-s.dev("pmos", "PKD", {"S": "VDD", "G": "QKD", "D": "QKD", "B": "VDD"}, "diode of Ic(QK)", w="0.5u", l="2u")
-s.dev("pmos", "PKM", {"S": "VDD", "G": "QKD", "D": "J", "B": "VDD"}, "copy of Ic(QK) into J, 0.15 of PKD (0.15u/4u)", w="0.15u", l="4u")
-s.dev("nmos", "MJ", {"D": "J", "G": "Y", "S": "VSS", "B": "VSS"}, "J reference sink, PTAT copy of M1 (0.15u/12u): ~0.008 uA, so J rises at Ic(QK) ~0.06 uA; at l=4u (3x less margin) mismatch samples at -20 C held J near its threshold and the path fired every 0.8 us", w="0.15u", l="12u")
+s.dev("pmos", "PB", {"S": "VDD", "G": "SI", "D": "VB", "B": "VDD"}, "MC2 gate bias: 1/8 of P1, ~0.3 uA (YB is only a V_GS now, too low for the old R2 tap)", w="0.5u", l="4u")
+s.dev("nmos", "MB", {"D": "VB", "G": "VB", "S": "VSS", "B": "VSS"}, "diode at high density: VB ~0.61 V, M2D 0.25 V at -20 C, 0.235 V at ff (0.3u/8u left 0.13 V)", w="0.15u", l="12u")
+s.dev("nmos", "MBE", {"D": "VB", "G": "ENB", "S": "VSS", "B": "VSS"}, "EN low: VB to VSS", w="0.15u", l="0.13u")
+# start path (level-sensitive, inside the cell). J says "YB is at its working V_GS": MQK, a copy of MQ3 on YB, feeds the
+# mirror PKD/PKM (1:1) against MJ, a fixed sink of 0.09-0.25 uA while EN is high (a long NMOS on EN), so J rises once
+# I(MQK) > ~0.2 I(MQ3), i.e. YB within ~n V_T ln 5 of its working value (a copy of the same device tracks it). The sink is
+# not a PTAT copy any more: YB is only ~0.2 V, so MQK's off current (YB = 0) is ~1/300 of its on current, and on a supply
+# ramp with EN high a PTAT sink (off with the core) let that leakage float J high, K low, and iref did not start until
+# VDD reached 1.26 V (iref_ramp, typ). K = (SI low) AND (J low): while K is high it pulls VCP and SC low, so all cascodes
+# conduct and P4 charges YB hard. When up, the path draws I(MQK) + I(MJ) + I(MSK) ~1.1 uA; no one-shot, so a later loss of
+# YB restarts it.
+s.dev("nmos", "MQK", {"D": "QKD", "G": "YB", "S": "VSS", "B": "VSS"}, "YB sense: copy of MQ3 (a smaller 1u/4u copy sat below its threshold and held the start path on)", w="8u", l="4u")
+s.dev("pmos", "PKD", {"S": "VDD", "G": "QKD", "D": "QKD", "B": "VDD"}, "diode of I(MQK)", w="0.5u", l="2u")
+s.dev("pmos", "PKM", {"S": "VDD", "G": "QKD", "D": "J", "B": "VDD"}, "copy of I(MQK) into J, 1:1 with PKD (~0.9 uA when up, 4-8x the sink MJ)", w="0.5u", l="2u")
+s.dev("nmos", "MJ", {"D": "J", "G": "EN", "S": "VSS", "B": "VSS"}, "J reference sink, gate on EN: 0.15u/140u gives 0.09-0.25 uA over ss..ff, -20..85 C, 1.14-1.26 V, 3x or more above MQK's off current at ff 85 C and 3x or more below its on current (an earlier PTAT sink at 3x less margin let mismatch samples at -20 C fire the path every 0.8 us)", w="0.15u", l="140u")
 s.dev("nmos", "MJE", {"D": "J", "G": "ENB", "S": "VSS", "B": "VSS"}, "EN low: J to VSS", w="0.15u", l="0.13u")
 s.dev("pmos", "MSK", {"S": "VDD", "G": "SI", "D": "K", "B": "VDD"}, "start sense, 0.15u/4u: ~0.1 uA pull-up of K while SI is low (kick, or core up)", w="0.15u", l="4u")
 s.dev("nmos", "MKR", {"D": "K", "G": "J", "S": "VSS", "B": "VSS"}, "release: K to VSS while J is high", w="0.3u", l="0.5u")
 s.dev("nmos", "MKE", {"D": "K", "G": "ENB", "S": "VSS", "B": "VSS"}, "EN low: K to VSS", w="0.15u", l="0.13u")
 s.dev("nmos", "MKC", {"D": "VCP", "G": "K", "S": "VSS", "B": "VSS"}, "start: VCP low, cascodes on (PCB alone leaves VCP at VDD - 0.25 V while Y = 0)", w="0.3u", l="1u")
-s.dev("nmos", "MKS", {"D": "SC", "G": "K", "S": "VSS", "B": "VSS"}, "start: SC low, P4 charges YB (CYB) at tens of uA; 0.15u/1u keeps its leakage (off SC when up, and when EN is low) small", w="0.15u", l="1u")
+s.dev("nmos", "MKS", {"D": "SC", "G": "K", "S": "VSS", "B": "VSS"}, "start: pulls SC down so P4 charges YB (CYB) at a few uA; at 0.15u/1u (tens of uA) YB overshot by 55 mV and came back through R2 x CYB (~1 us): iref settled in 2.0 us (typ, TR 16); 10u: 1.4 us; 20u: 1.1 us (iref_start)", w="0.15u", l="20u")
 # outputs
-for o, d, casc, n in [("IN", "N1", "8u", 2), ("IF", "F1", "8u", 2), ("IOA", "O1", "4u", 1)]:
-    s.dev("pmos", f"P{o}", {"S": "VDD", "G": "SC", "D": d, "B": "VDD"}, f"{n} output unit(s) 2u/1u (m={n}; a unit = 2 P4), 2.5 uA each; small gate area keeps the SC pole high", w="2u", l="1u", m=n)
+for o, d, casc, n, w, l in [("IN", "N1", "8u", 2, "4u", "2u"), ("IF", "F1", "8u", 2, "4u", "2u"), ("IOA", "O1", "4u", 1, "2u", "1u")]:
+    note = (f"{n} output units of {w}/{l} (m={n}; a unit = 2 P4), 2.5 uA each; 8 um^2 a unit against P4's 4 (the f-setting outputs)"
+            if o != "IOA" else "1 unit 2u/1u (W/L of 2 P4): the opamp's bias does not set f, so it stays small (SC pole)")
+    s.dev("pmos", f"P{o}", {"S": "VDD", "G": "SC", "D": d, "B": "VDD"}, note, w=w, l=l, m=n)
     s.dev("pmos", f"PC{o}", {"S": d, "G": "VCP", "D": o, "B": "VDD"}, f"output cascode; {o} at ~0.45 V", w=casc, l="1u")
 # enable switches
 s.dev("pmos", "SW1", {"S": "VDD", "G": "EN", "D": "SI", "B": "VDD"}, "EN low: SI to VDD", w="0.5u", l="0.13u")
@@ -65,25 +81,39 @@ s.dev("pmos", "SW2", {"S": "VDD", "G": "EN", "D": "SC", "B": "VDD"}, "EN low: SC
 for i, n in enumerate(["Y", "Z", "VCP", "YB"]):
     s.dev("nmos", f"SW{3 + i}", {"D": n, "G": "ENB", "S": "VSS", "B": "VSS"}, f"EN low: {n} to VSS", w="0.5u", l="0.13u")
 
-# trim chains: R = Rmin + (31 - code) dR; segment k = 2^k unit resistors in series, shorted by an NMOS when TRk = 1.
-# span (Rmin + 31 dR)/Rmin = 1.35 -> dR = Rmin/88.6; the largest step (code 30 -> 31) is dR/Rmin = 1.13 %.
-def chain(tag, top, rmin_l, w, unit_l, sw_w, sw_ng):
-    if tag == "2":
-        s.dev("res", "R2MA", {"P": top, "M": "R2T"}, "R2 fixed part, top 18 %: tap R2T ~0.82 V_BE biases MC2", w=w, l="214u")
-        s.dev("res", "R2MB", {"P": "R2T", "M": "R2S4"}, "R2 fixed part, rest of Rmin", w=w, l="802u")
-    else:
-        s.dev("res", f"R{tag}M", {"P": top, "M": f"R{tag}S4"}, f"R{tag} fixed part Rmin, w={w} l={rmin_l}", w=w, l=rmin_l)
-    nodes = [f"R{tag}S4", f"R{tag}S3", f"R{tag}S2", f"R{tag}S1", f"R{tag}S0", "VSS"]
-    for seg, bit in enumerate([4, 3, 2, 1, 0]):
-        a, b = nodes[seg], nodes[seg + 1]
-        n = 2 ** bit
-        for u in range(n):
-            p = a if u == 0 else f"R{tag}B{bit}_{u}"
-            m = b if u == n - 1 else f"R{tag}B{bit}_{u + 1}"
-            s.dev("res", f"R{tag}B{bit}_{u}", {"P": p, "M": m}, "dR unit" if u == 0 else "", w=w, l=unit_l)
-        s.dev("nmos", f"S{tag}{bit}", {"D": a, "G": f"TR{bit}", "S": b, "B": "VSS"},
-              f"shorts 2^{bit} dR when TR{bit}=1; R_on << 0.05 % of R{tag}", w=sw_w, l="0.13u", ng=sw_ng)
 
-chain("1", "R1T", "97.7u", "1u", "0.88u", "40u", 8)
-chain("2", "YB", "1016u", "0.5u", "11.3u", "2u", 1)
+# Trim networks (one rppd a segment). Targets, as fractions of Rf = R at code 31: D4 0.18368, dB 0.011384, dA 0.001656: the
+# largest span with every f step <= 0.97 % at typ, slow and fast, on ln f(ln R) fitted to the first network's R1 tables
+# (leverage d ln f / d ln R 0.846 slow, 0.863 typ, 0.883 fast at TR 16). Lengths: the kit's rppd at typ, 27 C, R = 70 ohm +
+# 256.9 ohm/um at w=1u (140 + 507.8/um at 0.5u, 35 + 129.6/um at 2u, 17.5 + 64.9/um at 4u; wider where l would fall under the
+# kit's 0.5 um), then corrected by a fit of the network's 32 measured resistances (switch R_on included).
+# Rf: 24.51 kohm (R1), 161.88 kohm (R2); R(16) 28.69 / 189.52 kohm; R(0)/R(31) 1.3793.
+# Four switches more than a plain binary chain per resistor (the four A segments).
+def network(tag, top, lens, widths, sw_w, sw_ng):
+    def R(n, a, b, key, note=""):
+        s.dev("res", f"R{tag}{n}", {"P": a, "M": b}, note, w=widths[key], l=f"{lens[key]}u")
+
+    def S(n, a, g, b, note=""):
+        s.dev("nmos", f"S{tag}{n}", {"D": a, "G": g, "S": b, "B": "VSS"}, note, w=sw_w, l="0.13u", ng=sw_ng)
+    R("F", top, f"R{tag}N1", "f", f"R{tag} fixed part Rf")
+    R("D4", f"R{tag}N1", f"R{tag}N2", "d4", "D4 = 0.184 Rf: with chain A, the lower half's offset")
+    S("D4", f"R{tag}N1", "TR4", f"R{tag}M", f"TR4=1 bypasses D4 and all of chain A (the OR of each A switch with TR4 in one device)")
+    nodes = [f"R{tag}N2", f"R{tag}A3", f"R{tag}A2", f"R{tag}A1", f"R{tag}M"]
+    for i, j in enumerate((3, 2, 1, 0)):
+        R(f"A{j}", nodes[i], nodes[i + 1], f"A{j}", f"chain A, 2^{j} dA: in only while TR4=0" if j == 3 else "")
+        S(f"A{j}", nodes[i], f"TR{j}", nodes[i + 1], "shorted by TRj" if j == 3 else "")
+    nodes = [f"R{tag}M", f"R{tag}B3", f"R{tag}B2", f"R{tag}B1", "VSS"]
+    for i, j in enumerate((3, 2, 1, 0)):
+        R(f"B{j}", nodes[i], nodes[i + 1], f"B{j}", f"chain B, 2^{j} dB: always in" if j == 3 else "")
+        S(f"B{j}", nodes[i], f"TR{j}", nodes[i + 1], "shorted by TRj" if j == 3 else "")
+
+
+network("1", "R1T", {"f": 94.814, "d4": 17.096, "A3": 1.054, "A2": 1.101, "A1": 1.195, "A0": 0.545,
+                     "B3": 8.467, "B2": 4.128, "B1": 1.958, "B0": 0.873},
+        {"f": "1u", "d4": "1u", "A3": "1u", "A2": "2u", "A1": "4u", "A0": "4u", "B3": "1u", "B2": "1u", "B1": "1u", "B0": "1u"},
+        "40u", 8)
+network("2", "YB", {"f": 316.986, "d4": 57.545, "A3": 4.244, "A2": 2.116, "A1": 1.036, "A0": 1.211,
+                    "B3": 29.054, "B2": 14.539, "B1": 7.277, "B0": 3.64},
+        {"f": "0.5u", "d4": "0.5u", "A3": "0.5u", "A2": "0.5u", "A1": "0.5u", "A0": "1u",
+         "B3": "0.5u", "B2": "0.5u", "B1": "0.5u", "B0": "0.5u"}, "4u", 1)
 s.write(str(Path(__file__).resolve().parents[2] / "xschem" / "iref.sch"))

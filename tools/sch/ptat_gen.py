@@ -21,30 +21,38 @@ d.append(('pmos', 'MINP', P(S='VDD', G='EN', D='ENB', B='VDD'), 'w=0.5u l=0.13u'
 d.append(('nmos', 'MINN', P(D='ENB', G='EN', S='VSS', B='VSS'), 'w=0.5u l=0.13u', ''))
 # --- V_PT branch: 3 units into RPT
 d.append(('pmos', 'MPT', P(S='VDD', G='SP', D='PT', B='VDD'), U + ' m=3', 'MPT 3 units (m=3): V_PT branch, 3 x 2.55 uA'))
-d.append(('res', 'RPT', P(P='PT', M='VSS'), 'w=0.5u l=RPTL', 'RPT w=0.5u l=RPTL, ~46 k: V_PT = 7.66 uA x 46 k = 0.363 V at 27 C, +1.25 mV/K unloaded; source resistance of the PTAT end of the loop. RPT and the RA/RB ratio set the level of V_REF (V_R = V_REF + V_SG,F): both ends scaled by 1.034 (88.8u -> 91.8u) put V_R at 0.950 V at typ, 27 C, mid codes (TR 16, also the trimmed code)'))
+d.append(('res', 'RPT', P(P='PT', M='VSS'), 'w=0.5u l=RPTL', 'RPT w=0.5u l=RPTL, ~46 k: V_PT = 7.66 uA x 46 k = 0.363 V at 27 C, +1.25 mV/K unloaded; source resistance of the PTAT end of the loop. RPT sets the level of the loop and of VREF (VREF = V_PT at 27 C; V_R = V_REF + V_SG,F): 91.8u puts V_R at 0.950 V at typ, 27 C, mid codes'))
 # --- V_CT branch: Q3 diode with divider
 d.append(('pmos', 'MCT', P(S='VDD', G='SP', D='NQ3', B='VDD'), U + ' m=2', 'MCT 2 units (m=2): Q3 branch 5.1 uA (3.4 uA to the divider, so that R_CT is ~54 k), NQ3 ~0.68 V'))
 d.append(('npn', 'Q3', P(C='NQ3', B='NQ3', E='VSS', S='VSS'), '', 'Q3 Nx=1: diode at ~1.7 uA, V_BE3 ~0.68 V at 27 C'))
 d.append(('res', 'RA', P(P='NQ3', M='CT'), 'w=0.5u l=RAL', 'RA w=0.5u l=RAL, ~95 k: divider top (RA + RB kept at 392.5 um, so R_CT stays ~54 k)'))
 d.append(('res', 'RB', P(P='CT', M='VSS'), 'w=0.5u l=RBL', 'RB w=0.5u l=RBL, ~106 k: V_CT = 0.533 V_BE3 = V_PT at 27 C (the pivot: no string current at 27 C); was 0.516 with V_REF at 0.351 V'))
-# --- tap string: PT -RQ- T0 .. T7 -RL- CT, VREF between T3 and T4 (the zero-TC point of the loop)
+# --- tap string: PT -RQ- T0 .. T7 -RL- CT; its centre VC (between T3 and T4) is the tilt's own zero point.
 # Loop = RPT + RQ + 7 RS + RL + R_CT (R_CT ~54 k: RA + r_d(Q3) in parallel with RB), ~0.24 M.
-# VREF sits at 68.5 % of the loop from the PTAT source (1.21 / (1.21 + 0.56) of the unloaded end slopes): zero TC.
+# The taps inherit the concave V_CT (Q3 near zero current): VC bows by about -0.9 uV/K^2 against the
+# -0.15 of VREF (below), so every code's V_BPU - V_REF carries -0.34 (SL 0) to -0.56 (SL 7) uV/K^2: the
+# ring's V_SG,P gets that much convex bow, which cancels most of the references' curvature (design notes).
 NUP = 1
 for i in range(NUP):
     a = 'PT' if i == 0 else f'NU{i}'
     b = 'T0' if i == NUP - 1 else f'NU{i+1}'
-    d.append(('res', f'RQ{i}', P(P=a, M=b), 'w=0.5u l=RQL', 'RQ w=0.5u l=RQLN: upper rest of the loop, PT to T0; puts VREF at the zero-TC point (68.5 % of the loop from the PTAT end)' if i == 0 else ''))
+    d.append(('res', f'RQ{i}', P(P=a, M=b), 'w=0.5u l=RQL', 'RQ w=0.5u l=RQLN, ~61 k: upper rest of the loop, PT to T0; with RL it puts code 3.5 at +37 uV/K of tilt, the middle of the corners\' needs at their own trimmed TR (fast TR 0 SL ~1, slow TR 31 SL ~6)' if i == 0 else ''))
 RU = 'w=0.5u l=RUL'
 RH = 'w=0.5u l=RHL'
-SN = 'RS w=0.5u l=RULN, ~RSK: one code = 30 uV/K of VBPU - VREF (1.69 % of the 0.24 M loop x 1.77 mV/K)'
+SN = 'RS w=0.5u l=RULN, ~RSK: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners\' needs with half a code spare at each end'
 for i in range(3):
     d.append(('res', f'RS{i}', P(P=f'T{i}', M=f'T{i+1}'), RU, SN))
-d.append(('res', 'RS3A', P(P='T3', M='VREF'), RH, 'RS3A half step: VREF is the tap of code 3.5'))
-d.append(('res', 'RS3B', P(P='VREF', M='T4'), RH, 'half step'))
+d.append(('res', 'RS3A', P(P='T3', M='VC'), RH, 'RS3A half step: VC is the tap of code 3.5'))
+d.append(('res', 'RS3B', P(P='VC', M='T4'), RH, 'half step'))
 for i in range(4, 7):
     d.append(('res', f'RS{i}', P(P=f'T{i}', M=f'T{i+1}'), RU, SN))
-d.append(('res', 'RL0', P(P='T7', M='CT'), 'w=0.5u l=RLL', 'RL w=0.5u l=RLLN: lower rest of the loop, T7 to CT (with R_CT ~54 k)'))
+d.append(('res', 'RL0', P(P='T7', M='CT'), 'w=0.5u l=RLL', 'RL w=0.5u l=RLLN, ~40 k: lower rest of the loop, T7 to CT (with R_CT ~54 k)'))
+# --- V_REF: a star of PT, NQ4 and VSS, apart from the tap string, so that it does not share the string's bow
+d.append(('pmos', 'MR4', P(S='VDD', G='SP', D='NQ4', B='VDD'), U + ' m=2', 'MR4 2 units (m=2): Q4 branch 5.1 uA PTAT, of which ~0.8 uA goes to RRB: Q4 stays near a PTAT current, so V_BE4 bows only -0.45 uV/K^2 (Q3, near zero current, -2.4)'))
+d.append(('npn', 'Q4', P(C='NQ4', B='NQ4', E='VSS', S='VSS'), '', 'Q4 Nx=1: diode at ~4.3 uA, V_BE4 ~0.69 V at 27 C, -1.17 mV/K'))
+d.append(('res', 'RRA', P(P='PT', M='VREF'), 'w=0.5u l=RRAL', 'RRA w=0.5u l=RRALN, ~150 k: PTAT arm of the V_REF star (weight ~0.58); no current at 27 C, where VREF = V_PT'))
+d.append(('res', 'RRB', P(P='NQ4', M='VREF'), 'w=0.5u l=RRBL', 'RRB w=0.5u l=RRBLN, ~400 k: CTAT arm (weight ~0.22); RRB/RRG set the level, RRA/RRB the slope: VREF +0.20 mV/K'))
+d.append(('res', 'RRG', P(P='VREF', M='VSS'), 'w=0.5u l=RRGL', 'RRG w=0.5u l=RRGLN, ~430 k: arm to VSS; star Thevenin ~85 k into the regulator\'s follower gate'))
 # --- mux
 for i in range(4):
     d.append(('nmos', f'MX1{i}a', P(D=f'T{2*i}', G='SL0B', S=f'X1{i}', B='VSS'), 'w=0.5u l=0.2u', 'mux level 1 (SL0): NMOS pass, taps at ~0.35 V, gate at VDD; VBPU drives a MOS gate, so R_on is free' if i == 0 else ''))
@@ -67,17 +75,19 @@ for out, inb in (('G2B', 'SL2'), ('G2', 'SL2B')):
 ports = [('io', 'VDD'), ('io', 'VSS'), ('in', 'EN'), ('in', 'SL0'), ('in', 'SL1'), ('in', 'SL2'),
          ('io', 'SP'), ('out', 'VREF'), ('out', 'VBPU')]
 # sizes: the note keys (..N, RSK) come first so that the shorter keys do not replace inside them
-vals = {'RULN': '7.8u', 'RQLN': '210u', 'RLLN': '1.8u', 'RSK': '4.0 k',
-        'R1L': '83u', 'RPTL': '91.8u', 'RAL': '183.15u', 'RBL': '209.35u', 'RUL': '7.8u', 'RHL': '3.9u', 'RQL': '210u', 'RLL': '1.8u'}
+vals = {'RULN': '10.12u', 'RQLN': '122.5u', 'RLLN': '80u', 'RSK': '5.1 k', 'RRALN': '300u', 'RRBLN': '804.6u', 'RRGLN': '854.0u',
+        'RRAL': '300u', 'RRBL': '804.6u', 'RRGL': '854.0u', 'R1L': '83u', 'RPTL': '91.8u', 'RAL': '183.15u', 'RBL': '209.35u', 'RUL': '10.12u', 'RHL': '5.06u', 'RQL': '122.5u', 'RLL': '80u'}
 notes = ['GENERATED by tools/sch/ptat_gen.py: edit that file, not this one.',
 'ptat_gen: self-biased PTAT core, npn13G2 1:8, collectors straight under the PMOS mirror (one V_BE + one V_DS,sat).',
-'Needs the start-up block: it senses SP and sinks current from SP while the core is down. 18 uA at typ.',
+'Needs the start-up block: it senses SP and sinks current from SP while the core is down. 23 uA at typ.',
 'V_PT = I_PTAT x RPT (PTAT), V_CT = 0.533 V_BE3 (CTAT); equal at 27 C, so the loop PT-T0..T7-CT carries no current at 27 C:',
-'every code gives the same VBPU at 27 C (pivot). VBPU - VREF = k(SL) (V_PT - V_CT) unloaded; k(SL) = (3.5 - SL) x RS / loop.',
-'SL 0 = tap T0 (V_PT side): VBPU higher at hot; SL 7 = T7: VBPU lower at hot. Slope step 30 uV/K per code (+-105 uV/K at SL 0 and 7).',
-'VREF ~0.363 V at 27 C with zero TC (its level, set by RPT and RA/RB, centres V_R at 0.95 V): it is the point of the loop where the PTAT and CTAT slopes cancel, so the ring rail VR = VREF + V_SG,F does not follow temperature.',
-'Tap Thevenin resistance ~50 to 60 k (loop 0.24 M): the opamp input gate kicks VBPU while the opamp slews.',
-'EN low: SP to VDD (all mirrors off), NQ1 and VBPU to VSS; the loop and the divider discharge through RPT and RB.',
+'every code gives the same VBPU at 27 C (pivot), and VREF = V_PT there too. VBPU - VC = k(SL) (V_PT - V_CT); k(SL) = (3.5 - SL) x RS / loop.',
+'SL 0 = tap T0 (V_PT side): VBPU higher at hot; SL 7 = T7: VBPU lower at hot. Step 35 uV/K per code; VBPU - VREF = +159 (SL 0) to -86 (SL 7) uV/K.',
+'VREF ~0.363 V at 27 C (its level centres V_R at 0.95 V), +0.20 mV/K, -0.15 uV/K^2: a star of PT, NQ4 (Q4 near a PTAT current) and VSS.',
+'Its slope and the tilt of VBPU about it are the two curvature levers of this cell (design notes, ptat_gen): the tilt carries the bow of the',
+'string (Q3 near zero current) into V_SG,P = V_R - V_BP, which bows the other way to the references; VREF itself stays nearly straight.',
+'Tap Thevenin resistance ~50 to 70 k (loop 0.24 M): the opamp input gate kicks VBPU while the opamp slews. VREF Thevenin ~85 k.',
+'EN low: SP to VDD (all mirrors off), NQ1 and VBPU to VSS; the loop, the divider and the VREF star discharge through RPT, RB and RRG.',
 ]
 text = sch(ports, d, notes)
 for k, v in vals.items():

@@ -7,12 +7,24 @@ commit named in signoff/pending.
 ## Changes of principle (against the architecture)
 
 - **I_REF is a summed current, and TR trims both of its resistors.** A weak-inversion Widlar pair
-  alone gives about +3000 ppm/K; the first-order CTAT target needs a V_BE/R2 current summed with
+  alone gives about +3000 ppm/K; the first-order CTAT target needs a second current summed with
   it, so R1 alone would set only part of I_REF and move its TC by hundreds of ppm/K across the
-  trim (second review, case 1). TR shorts matched binary segments at the low end of both R1 and
-  R2, so all of I_REF scales together: TC −182 / −153 / −130 ppm/K at TR 0 / 16 / 31 (iref_dc, typ).
-- **V_REF has zero TC, not PTAT** (ptat_gen entry below): its slope cancels out of V_SG,P but
-  not out of V_R, which the resized ring core follows.
+  trim (second review, case 1). TR sets both R1 and R2 with the same normalised network, so all of
+  I_REF scales together and the slope moves only +0.76 ppm/K per code (chord at SL 3, typ: -57.9,
+  -29.2, -34.3 ppm/K at TR 0, 16, 31).
+- **The CTAT current is V_GS/R2 of a weak-inversion NMOS, not V_BE/R2** (iref entries below). The
+  minimum-size switches make the ring partly switch-limited, so at constant current it runs -12 %
+  at ss and +10 % at ff; a V_BE current moved the wrong way. A MOS V_GS (MQ3, 8u/4u, about 0.2 V)
+  moves about +-30 mV with the NMOS corner, so I_N rises 12.5 % at ss and falls 12 % at ff and
+  cancels the ring's spread: ss..ff 1.27 -> 1.04 at mid codes.
+- **TR decodes into two pieces, not one binary resistor.** A binary R has its largest f step at
+  the fast end (1.06 to 1.08 % for a 1.32 span); TR4 selects one of two binary halves whose LSBs
+  differ by 1.15x, which keeps every step within 0.83 to 1.01 % over a 1.32 span (R1 tables).
+- **V_REF is a star of its own, not the zero-TC tap of the slope string, and has +0.20 mV/K**
+  (ptat_gen entries below). The tap string keeps the bow of its CTAT end, which the tilt carries
+  into V_SG,P against the references' curvature; V_R = V_REF + V_SG,F follows V_REF's slope, which
+  cancels most of V_R's own bow through the ring's d ln f/dV_R. This supersedes "V_REF has zero TC"
+  of the first build.
 - **The ring's stages are partly switch-limited** (ring_core entry): the minimum-size switches that
   cut the curvature make f depend on V_R (+0.04 %/mV at typ) and the switches, not only on the
   starving currents of the Principle's formula.
@@ -96,7 +108,9 @@ commit named in signoff/pending.
   `python3 -m refosc.trim --quick --corner typ`, commit "Trap at reltol 5e-4; one tighter rerun on
   a timestep failure"). Fix: b̂ = −2.48 ppm/K² is the product constant of the trim (D5), the chord
   aims at c = 2726·b̂ = −0.68 %: drift 0.60 % at typ (make typ on the next commit). |b| itself is
-  still over the 1.0 ppm/K² budget (pending).
+  still over the 1.0 ppm/K² budget (pending). After the V_GS iref and ptat_gen's V_REF star the
+  curvature at typ changed sign: b̂ = +0.79 ppm/K² (`python3 -m refosc.trim --quick --corner typ
+  --b-hat 0`: SL 3, TR 13, fit_b +0.7851), so the chord now aims at c = +0.22 %.
 - **A large temperature jump from a saved state.** Two mismatch samples failed in the first
   signoff run: after the slope search ended at 85 C, the sweep's first point was −20 C, started
   from the 85 C state, and its ring ran irregular periods (120 ns against 55 ns) in the window.
@@ -125,6 +139,31 @@ commit named in signoff/pending.
   +0.05), so a more linear MOS load cap is the lever left for fast. Side effects: the ring's own
   slope fell from +190 to +85 ppm/K, d ln f/dV_SG,P from 0.355 to 0.21 %/mV (the slope code's
   step is rescaled to match), and the untrimmed process spread widened to −12 %/+10 %.
+
+- **The untrimmed spread, split by source** (mid codes SL 3, TR 16, 27 C, 1.2 V; one source moved
+  at a time, the rest typical; whole-circuit runs, before -> after the iref and trim changes below):
+  res wcs/bcs -6.92/+8.10 % -> -8.03/+9.51 %; cap wcs/bcs 0.00/0.00 % (the kit's cap corners move
+  only MIM capacitors, which the IP has none of; not rerun after); hbt wcs/bcs +0.93/-0.71 % ->
+  +0.15/-0.12 %; MOS ss/ff -11.51/+12.46 % -> -2.45/+1.54 %. The five corners: typ 19.620 ->
+  20.077 MHz, slow -16.87 -> -9.82 %, fast +20.66 -> +11.52 %, sf -4.42 -> +1.24 %, fs +2.58 ->
+  -3.20 %; fast/slow 1.452 -> 1.237. Cause: the minimum-size switches (ring alone on ideal 5 uA:
+  -12.3 % at ss, +9.7 % at ff; wide 4u/2u switches move it only -3 %, but they cost the curvature
+  above); the V_BE-based iref added to it (I_N -3.0 % at ss, +2.4 % at ff) and rppd's +-10 % sheet
+  resistance gives -7/+8 %. Fix: the V_GS-based iref (iref entries). Measured and not taken:
+  longer switches 0.3/0.26 and 0.6/0.26 um (spread 1.09 but slope -195 ppm/K, b -1.37 typ, -1.68
+  fast), a larger NMOS switch alone (b at fast -1.37 to -1.97), MNS 4u/4u (b -1.46 fast, +1.14
+  slow), MND 4u/4u (mirror ratio broken: 17.6 MHz, +760 ppm/K).
+- **Wire loads, estimated until the core is drawn** (plain capacitors to VSS, each labelled with
+  its basis in the schematic): 0.1 fF/um (Metal1 at 0.2 um: 35.0 aF/um2 of area and 2 x 39.6 aF/um
+  of fringe from the kit's Magic extraction rules, and a neighbour), lengths from a 50 x 50 um floor
+  plan: 2.5 fF on each stage output (5.5 fF on RING), 2 fF on each starving drain (p1..p5, s1..s5),
+  10 fF on V_BP and V_BN, 20 fF on V_R. They slowed the ring by 4.1 %; the load caps went from 1.9
+  to 1.82 um (19.79 MHz on ideal bias, ring bench at typ).
+- **Mismatch of the untrimmed f.** Over 30 seeds of the kit's mismatch libraries the untrimmed f at
+  mid codes has sigma 2.38 % (mean 20.197 MHz, 19.106 to 21.194), after 2.95 % before the iref
+  changes. By block (10 seeds each, mm_ok = 0 on every other instance): ring_core 1.85 %, iref 0.74 %
+  (was 1.36 %), fvf_reg 0.79 %; inside the ring the NMOS switches give 1.57 % and the PMOS switches
+  0.72 %. The switches set this floor and are fixed by the curvature choice above.
 
 ## ptat_gen
 
@@ -160,6 +199,36 @@ commit named in signoff/pending.
   bench at mid codes). Cost: at slow, -20 C, 1.14 V and TR 31 the pass device keeps 46.8 mV of
   margin at its 11.1 uA, under the 50 mV of the headroom rule (its V_DS,sat is at the weak-inversion
   floor, so width does not help); left for the headroom rows of the start-up issue.
+
+- **Trimmed curvature -1.97 (typ) to -3.70 (slow) ppm/K^2, split by source** (whole circuit at
+  each corner's trimmed codes over the eight temperatures, then ring_core and lvl_shift on ideal
+  sources that follow the recorded V_R, V_REF, V_BPU, V_BP, I_N and I_F one at a time; before the
+  iref change): typ / slow / fast: ring alone -0.43 / +0.26 / -1.10, I_N(T) -0.27 / -0.63 / -0.21,
+  I_F(T) through V_SG,F -0.28 / -0.62 / -0.22, tilt +0.13 / -0.53 / +0.14, opamp offset and
+  regulator error -0.10 / -0.18 / +0.16, V_R(T) -1.17 / -1.92 / -0.58 ppm/K^2 (parts sum to -2.12 /
+  -3.62 / -1.82 against -1.97 / -3.70 / -1.48; the sensitivities move with temperature, so products of
+  sensitivity and signal curvature miss up to half). V_R bowed -2.18 / -2.50 / -1.94 uV/K^2: V_REF
+  -0.9 (ptat_gen's Q3 runs near zero current, 0.43 to 0.60 uA at -20 C, so V_BE3 bows -2.47 uV/K^2
+  where a PTAT-biased one bows -0.42) and the follower's V_SG,F -1.3.
+  Attempt 1: V_REF without bow (Q3 near a PTAT current, divider 1.5x longer): V_REF -0.90 -> -0.12
+  uV/K^2, b -1.56 / -3.27 / -1.17; V_REF is only 40 % of V_R's bow. Attempt 2: V_REF from a star of
+  its own (PT, a PTAT-biased diode Q4 and VSS) while the tap string keeps Q3's bow, so the tilt
+  carries -0.6 to -0.8 uV/K^2 into V_SG,P: b -0.24 / -1.66 / +0.10; the tilt's gain is the same at
+  every corner (about 2.6 ppm/K^2 per uV/K^2) but slow needs 1.9x typ's correction. Attempt 3
+  (kept): attempt 2 with V_REF and the string's centre at +0.20 mV/K, a lever that scales with
+  d ln f/dV_R, which is largest at slow: b -0.28 / -1.47 / -0.18, sf -0.56, fs -0.20 (quick trims
+  with the old iref, 35 uV/K step). Slow stays unmet in these three attempts; its largest remaining
+  source was then iref's (I_N and I_F, -1.24), whose V_BE loop ran near zero current. Supply
+  current +5.1 uA (ptat_gen 18.0 -> 23.1 uA at typ). The curvature after the iref change is in the
+  iref entries and on signoff/pending.
+- **The slope range missed slow and fast at their own trimmed TR (D14).** At TR 31 slow needed
+  about SL 7.5 and at TR 0 fast about SL -0.5 (SL tables). Cause: TR moved the TC by about -6 ppm/K
+  a code with the V_BE iref, and the span was 7 x 30.75 uV/K. Fix: a 35 uV/K step with code 3.5 at
+  +37 uV/K of tilt: needs fast TR 0 0.90, typ TR 16 2.44, slow TR 31 6.00, about half a code spare
+  at each end; f(27 C) across the eight codes within +-0.071 % (slow TR 0) and 0.012 % at typ (the
+  pivot, D2); steps at each corner's own TR 59 to 79 ppm/K, so the nearest code leaves at most
+  0.23 % of drift (SL tables at TR 0 and 31, slow and fast, before and after, in the helper's report
+  of this change; the tables are printed by `make corners`).
 
 ## opamp
 
@@ -271,6 +340,36 @@ commit named in signoff/pending.
   node through the edge.
 - **VDD detector spread.** Two thresholds in series: UP rises at 0.987 V typ, 1.121 V slow, 0.841 V
   fast (startup_dc). Open: the slow point has 19 mV of margin below 1.14 V.
+- **V_GS CTAT with a loop gain of K = 2.** I(MQ3) came out at +7500 ppm/K and bent f(T): b -4.19
+  at slow, -2.91 at sf, sf drift 1.08 % (trim --quick); the loop had only 13 dB and M5's V_DS
+  followed VDD (0.80 % of I_N over 1.14-1.26 V, iref_dc). Fix: K = I(P4)/I(M5D) = 4 with
+  self-cascoded M5/M5D (tops M5T, M5DT). A cascode on VB instead bent I_N (b -3.0); a self-cascode top
+  of only 8x W/L left M5 in triode.
+- **K = 8 oscillated.** Phase margin -8 to -12 deg, a limit cycle in iref_hold; the whole-circuit
+  trim runs did not show it (each starts at its operating point and measures 0.3 us). Fix: K = 4,
+  smaller devices on Z, CYB 34u/34u: phase margin 62.7 / 71.5 / 57.5 deg at typ / slow / fast
+  (iref_stab), hold within 0.003 % (iref_hold).
+- **The YB sense lost its contrast.** At V_GS 0.2 V the sense copy MQK's off current is 1/300 of its
+  on current; with the PTAT-copy sink J floated high on a supply ramp and iref did not start until
+  1.26 V (iref_ramp, typ). Fix: J sunk by a fixed 0.09 to 0.25 uA (MJ 0.15u/140u, gate on EN), PKM
+  1:1 with PKD: up at 0.59 / 0.65 / 0.70 V on a 20 us ramp (iref_ramp).
+- **Start-up overshoot.** YB overshot 55 mV and settled in 2.0 us with MKS 0.15u/1u. Fix: MKS
+  0.15u/20u: 1.4 to 1.9 us (iref_start). iref now takes 1.35 to 1.87 us from EN (0.61 to 0.80 before).
+- **Mismatch of I_N.** sigma(I_N) 2.68 % from P4 at 1 um2, M6, the Widlar pair and the output ratio;
+  P1/P2 4u/4u, P3, P4 2u/2u, the IN/IF output units 4u/2u, M6 2.55u/4u, M5/M5D 2u/8u: 1.70 %.
+- **Smaller failures on the way:** the Widlar pair at L = 3u left its regime at ss, -20 C; P4 and the
+  outputs at L = 4u lost headroom cold; an early MQ3 of 2u/8u gave I_N +1550 ppm/K; a 1u/4u MQK
+  held the start path on; rppd segments under the kit's 0.5 um minimum were widened.
+- **Trim network.** R1 and R2 share the normalised shape: TR4 = 0 gives Rf + D4 + (15-k)(dA + dB),
+  TR4 = 1 gives Rf + (15-k) dB (k = TR3..TR0); one TR4 switch bypasses D4 and chain A (dA = 0.145 dB).
+  One rppd a segment (lengths fitted to the 32 measured resistances, switch R_on included): 20 rppd
+  where the binary chains had 65, four switches more per resistor. R1 tables (SL 3, 27 C, 1.2 V):
+  typ 17.361 -> 22.992 MHz (span 1.3243, steps 0.853 to 0.969 %), slow 15.709 -> 20.673 (1.3160, 0.829
+  to 0.961 %), fast 19.295 -> 25.727 (1.3333, 0.872 to 1.014 %). Every corner and all 30 samples
+  trimmed within +-0.5 % with at least three codes to spare (samples TR 10 to 21). The span covers
+  the corners plus 3 sigma of mismatch at typ, but only -1.55 sigma at slow and +1.75 sigma at fast
+  (-0.8 and +1.0 sigma with two codes kept spare): covering 3 sigma there would need steps of about
+  1.3 %, against the +-0.5 % aim and the 1.35 % cap. Not met; on signoff/pending.
 - **iref's supply line is the largest part of vdd_push.** At slow, -20 C the 1.14 -> 1.26 V change
   of f (0.733 % accounted of 0.747 % measured) splits into I_N's line through the ring 0.25 to
   0.28 %, I_F's line through V_SG,F 0.29 to 0.33 %, fvf_reg's own line 0.06 %, V_REF's line 0.07 to
