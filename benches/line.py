@@ -2,22 +2,22 @@
 
 The whole circuit at mid codes (SL 3, TR 16), each run from its own operating point as in the trim
 (refosc/trim.py: EN high at DC, one ring node held at 0 V and released, T_SETTLE, then N_PERIODS
-counted periods). At -20 C and 85 C it runs VDD 1.14, 1.20 and 1.26 V, and at 27 C 1.20 V alone.
-Every quantity is a mean over the counted whole periods. Prints, for each temperature (suffix
-_m20c, _85c), the change from 1.14 to 1.26 V of
+counted periods). At -20 C and 85 C it runs VDD 1.14 and 1.26 V, and at 27 C 1.20 V. Every
+quantity is a mean over the counted whole periods. Prints, for each temperature (suffix _m20c,
+_85c), the change from 1.14 to 1.26 V of
   dvr_mv     V_R, the ring rail (fvf_reg's line)
   dvbp_mv    V_BP, the PMOS starving gates (ptat_gen's V_BPU through the opamp)
   dvsgp_mv   V_R - V_BP, the starving PMOS's V_SG (the budget line of D7: at most 0.5 mV)
-  din_pct    I_N, the current from iref's IN into ring_core's IBN, in % of its 1.20 V value
-  df_pct     f, in % of its 1.20 V value
-and vr_v (V_R at 1.20 V); without a suffix the worse of the two temperatures (largest magnitude,
+  din_pct    I_N, the current from iref's IN into ring_core's IBN, in % of its mean at the two ends
+  df_pct     f, in % of its mean at the two ends (f is monotonic in VDD: the trim's vdd_push there)
+and vr_v (V_R, the mean of the two ends: within 0.1 mV of its 1.20 V value, as V_R moves about
+2 mV over the range); without a suffix the worse of the two temperatures (largest magnitude,
 signed) and, for V_R, vr_v_27c, its spread vr_spread_mv over the three temperatures and its
-deviation from 0.95 V at 27 C. Also vdd_push_pct per temperature: (max - min)/f(1.20 V) over the
-three supplies, the trim bench's definition at mid codes.
+deviation from 0.95 V at 27 C.
 
 I_N is read through a 0 V source between iref's IN and ring_core's IBN in the bench's own copy of
 the top level (netlist/refosc.spice with that one source added, renamed refosc_line); the product
-netlists are not touched. Seven runs a corner.
+netlists are not touched. Five runs a corner.
 """
 import re
 import sys
@@ -27,7 +27,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from refosc import measure, spice, trim  # noqa: E402
 
 SL, TR = trim.SL_MID, trim.TR_MID
-VDDS = [1.14, 1.20, 1.26]
+VDDS = [1.14, 1.26]
 TEMPS = [-20.0, 85.0]
 V_RAIL = 0.95                      # the specification's rail
 # window means, besides the trim's band nodes
@@ -80,28 +80,26 @@ def main(argv=None):
     fig = {}
     for temp in TEMPS:
         tag = "_m20c" if temp < 0 else f"_{int(temp)}c"
-        r = {v: run.sim(SL, TR, temp, v) for v in VDDS}
-        lo, mid, hi = r[VDDS[0]], r[1.20], r[VDDS[-1]]
+        lo, hi = (run.sim(SL, TR, temp, v) for v in VDDS)
         g = lambda res, k: res.bands[k]
+        mean = lambda k: 0.5 * (g(lo, k) + g(hi, k))
+        f_mean = 0.5 * (lo.f + hi.f)
         fig[f"dvr_mv{tag}"] = (g(hi, "vr") - g(lo, "vr")) * 1e3
         fig[f"dvbp_mv{tag}"] = (g(hi, "vbp") - g(lo, "vbp")) * 1e3
         fig[f"dvsgp_mv{tag}"] = fig[f"dvr_mv{tag}"] - fig[f"dvbp_mv{tag}"]
         fig[f"dvref_mv{tag}"] = (g(hi, "vref") - g(lo, "vref")) * 1e3
-        fig[f"din_pct{tag}"] = (g(hi, "in") - g(lo, "in")) / g(mid, "in") * 100
-        fig[f"df_pct{tag}"] = (hi.f - lo.f) / mid.f * 100
-        fs = [r[v].f for v in VDDS]
-        fig[f"vdd_push_pct{tag}"] = (max(fs) - min(fs)) / mid.f * 100
-        fig[f"vr_v{tag}"] = g(mid, "vr")
-        fig[f"vsgp_v{tag}"] = g(mid, "vr") - g(mid, "vbp")
-        fig[f"in_ua{tag}"] = g(mid, "in") * 1e6
-        fig[f"f_mhz{tag}"] = mid.f / 1e6
+        fig[f"din_pct{tag}"] = (g(hi, "in") - g(lo, "in")) / mean("in") * 100
+        fig[f"df_pct{tag}"] = (hi.f - lo.f) / f_mean * 100
+        fig[f"vr_v{tag}"] = mean("vr")
+        fig[f"vsgp_v{tag}"] = mean("vr") - mean("vbp")
+        fig[f"in_ua{tag}"] = mean("in") * 1e6
+        fig[f"f_mhz{tag}"] = f_mean / 1e6
     r27 = run.sim(SL, TR, 27.0, 1.20)
     fig["vr_v_27c"] = r27.bands["vr"]
     fig["vsgp_v_27c"] = r27.bands["vr"] - r27.bands["vbp"]
     fig["f_mhz_27c"] = r27.f / 1e6
     for k in ("dvr_mv", "dvbp_mv", "dvsgp_mv", "din_pct", "df_pct"):
         fig[k] = worst(fig[f"{k}_m20c"], fig[f"{k}_85c"])
-    fig["vdd_push_pct"] = max(fig["vdd_push_pct_m20c"], fig["vdd_push_pct_85c"])
     vrs = [fig["vr_v_m20c"], fig["vr_v_27c"], fig["vr_v_85c"]]
     fig["vr_v"] = fig["vr_v_27c"]
     fig["vr_spread_mv"] = (max(vrs) - min(vrs)) * 1e3

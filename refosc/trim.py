@@ -34,13 +34,10 @@ TEMPS = [-20, -5, 10, 27, 40, 55, 70, 85]
 # The supply row: f is monotonic in VDD over 1.14..1.26 V, so its ends and 1.20 V give the swing.
 VDDS = [1.14, 1.20, 1.26]
 # From the operating point the ring starts at once; the regulator and the opamp take up its load in
-# about 0.3 us. Six periods counted from 0.2 us give f within 0.008 % of the settled f (periods after
-# 0.8 us) at fast (-20 C and 85 C, 1.26 V) and slow (-20 C, 1.14 V; 85 C, 1.2 V), SL 0 and 7
-# (design notes, "Benches and measurement").
-T_SETTLE, N_PERIODS = 0.2e-6, 6
-# The 32-code R1 table compares neighbouring codes, whose settling is the same: four periods from
-# 0.2 us put f within 0.013 % of the settled f (slow, 85 C) and within 0.001 % at 27 C, 1.2 V.
-N_PERIODS_TABLE = 4
+# about 0.3 us. Four periods counted from 0.2 us give f within 0.013 % of the settled f (periods after
+# 1 us) at slow (-20 C, 1.14 V, SL 7, TR 31; 85 C, 1.2 V, SL 0, TR 0), fast (85 C, 1.26 V) and typ,
+# and their two halves agree within 0.025 % (design notes, "Benches and measurement").
+T_SETTLE, N_PERIODS = 0.2e-6, 4
 SETTLE_TOL_PCT = 0.05
 # A run that starts over from EN low settles for T_EN first (start-up, then V_R and V_BP).
 T_EN = 2.0e-6
@@ -289,7 +286,7 @@ class Trimmer:
         return nearest_code(lambda sl: self.chord(sl, tr), 0, 7, SL_MID, SL_SLOPE, SL_STEP_MIN)
 
     def r1_table(self, sl):
-        return np.array([self.sim(sl, tr, 27, 1.2, periods=N_PERIODS_TABLE).f for tr in range(32)])
+        return np.array([r.f for r in self.many([(sl, tr, 27, 1.2) for tr in range(32)])])
 
     def sl_table(self, tr):
         rs = self.many([(sl, tr, t, 1.2) for sl in range(8) for t in (27, 85)])

@@ -87,9 +87,10 @@ commit named in signoff/pending.
   live state as the operating point that ngspice finds with no nodeset (typ: V_R 0.9355 V, V_BN
   0.4039 V, V_REF 0.3507 V with and without a nodeset from a running state). After the release the
   periods lie within 0.05 % of the final ones from 0.15 us at typ, slow (-20 C, 1.14 V, SL 7,
-  TR 31) and fast (85 C, 1.26 V, SL 0 and 7, TR 0); six periods counted from 0.2 us give f within
-  0.008 % of the settled f (the periods after 0.8 us of 1.6 us runs at fast -20 C and 85 C, slow
-  -20 C and 85 C). The comparison below was made with eight periods from 0.25 us. The code searches interpolate instead of bisecting (f is close to linear in TR,
+  TR 31) and fast (85 C, 1.26 V, SL 0 and 7, TR 0); four periods counted from 0.2 us give f within
+  0.013 % of the settled f (the periods after 1 us of 1.6 us runs at typ, fast 85 C, slow -20 C and
+  85 C, on the netlists with the V_GS iref). The comparison below was made with eight periods from
+  0.25 us. The code searches interpolate instead of bisecting (f is close to linear in TR,
   the chord in SL). Against the chained method on the same netlists at typ (`python3 -m refosc.trim
   --quick --corner typ`, the chained one from the commit before this change): both choose SL 2,
   TR 19; drift 0.596 % (chained, 17 runs) and 0.597 % (operating point, 12 runs); each of the eight
