@@ -47,19 +47,22 @@ T_EN = 2.0e-6
 METHOD = ".options method=trap reltol=5e-4"
 FALLBACKS = [(".options method=trap reltol=1e-4", None), (".options method=gear", "0.25n")]
 # Curvature b^ of the trimmed f(T) at typ (ppm/K^2), a product constant. Source: fit_b_ppmK2 =
-# +0.7851 (SL 3, TR 13) printed by `python3 -m refosc.trim --quick --corner typ --b-hat 0` (the chord
-# aimed at 0) on the netlists of the commit "iref with a V_GS CTAT current and a two-piece trim;
-# ptat_gen with its own V_REF star" (design notes, "Curvature target of the slope choice"). It was
-# -2.48 before the iref and ptat_gen changes.
-B_HAT = 0.79
+# +0.1976 (SL 3, TR 16) printed by `python3 -m refosc.trim --quick --corner typ --b-hat 0` (the chord
+# aimed at 0) on the netlists of the change "ptat_gen: Q3's divider 1.25x longer" (design notes,
+# ptat_gen, "Trimmed curvature bowed upward at every corner after the V_GS iref"). It was +0.79
+# (SL 3, TR 13) on the commit "iref with a V_GS CTAT current and a two-piece trim; ptat_gen with its
+# own V_REF star", and -2.48 before the iref and ptat_gen changes.
+B_HAT = 0.20
 C_TARGET = 2726 * B_HAT * 1e-6        # target for f(85)/f(27) - 1
 # Search constants: the nominal change of the searched quantity per code (the first secant), and
 # the smallest step that a code can make at any corner or sample (an evaluated code within half
 # of it of the target is the nearest one). TR: ln f per code (R1 tables of the two-piece network:
 # mean 0.906 % at typ, smallest 0.829 % at slow); SL: chord per code (SL tables of the 35 uV/K step:
-# 63 to 73 ppm/K over 58 K at typ TR 16, 50 to 58 at fast TR 31, the smallest).
+# 63 to 73 ppm/K over 58 K at typ TR 16 before the V_GS iref; with it, 69 to 79 at slow TR 0, 48 to 54
+# at slow TR 31, 75 to 89 at fast TR 0, 51 to 59 at fast TR 31: `--quick --tables 0,31` on the change
+# "ptat_gen: Q3's divider 1.25x longer"). SL_STEP_MIN is under the smallest, 48.2 at slow TR 31 (SL 6-7).
 TR_SLOPE, TR_STEP_MIN = 0.0091, 0.0075
-SL_SLOPE, SL_STEP_MIN = 0.0040, 0.0028
+SL_SLOPE, SL_STEP_MIN = 0.0040, 0.0027
 TR_MID, SL_MID = 16, 3
 # Each pin is driven through R_PIN, the output impedance of the digital driver that sets it.
 R_PIN = "1k"

@@ -121,37 +121,37 @@ C {lab_pin.sym} 220 820 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 180 850 0 0 {name=l70 lab=SP}
 C {lab_pin.sym} 220 880 0 0 {name=l71 lab=NQ3}
 C {lab_pin.sym} 220 850 0 0 {name=l72 lab=VDD}
-T {MCT 2 units (m=2): Q3 branch 5.1 uA (3.4 uA to the divider, so that R_CT is ~54 k), NQ3 ~0.68 V} 240 890 0 0 0.2 0.2 {}
+T {MCT 2 units (m=2): Q3 branch 5.1 uA, of which the divider takes ~2.7 uA (R_CT ~66 k); NQ3 ~0.69 V} 240 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 700 850 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 720 820 0 0 {name=l73 lab=NQ3}
 C {lab_pin.sym} 680 850 0 0 {name=l74 lab=NQ3}
 C {lab_pin.sym} 720 880 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 720 850 0 0 {name=l76 lab=VSS}
-T {Q3 Nx=1: diode at ~1.7 uA, V_BE3 ~0.68 V at 27 C} 740 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 850 0 0 {name=RA w=0.5u l=183.15u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {Q3 Nx=1: diode at ~2.35 uA (1.17 at -20 C, 3.83 at 85 C), V_BE3 ~0.69 V at 27 C; its share of MCT sets the bow of V_CT and so of the tilt} 740 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 850 0 0 {name=RA w=0.5u l=232.18u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 820 0 0 {name=l77 lab=NQ3}
 C {lab_pin.sym} 1200 880 0 0 {name=l78 lab=CT}
-T {RA w=0.5u l=183.15u, ~95 k: divider top (RA + RB kept at 392.5 um, so R_CT stays ~54 k)} 1240 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 850 0 0 {name=RB w=0.5u l=209.35u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RA w=0.5u l=232.18u, ~120 k: divider top; RA + RB = 490.6 um (was 392.5) leaves Q3 more of MCT: the tilt bows -0.14 uV/K^2 at SL 3 (was -0.45), which centres the corners' trimmed b (design notes); R_CT ~66 k} 1240 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 850 0 0 {name=RB w=0.5u l=258.45u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 820 0 0 {name=l79 lab=CT}
 C {lab_pin.sym} 1700 880 0 0 {name=l80 lab=VSS}
-T {RB w=0.5u l=209.35u, ~106 k: V_CT = 0.533 V_BE3 = V_PT at 27 C (the pivot: no string current at 27 C); was 0.516 with V_REF at 0.351 V} 1740 890 0 0 0.2 0.2 {}
+T {RB w=0.5u l=258.45u, ~134 k: V_CT = 0.527 V_BE3, within 0.2 mV of V_PT at 27 C, so that VC = VREF there (the pivot: every code within 25 uV of VREF at 27 C, typ)} 1740 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 850 0 0 {name=RQ0 w=0.5u l=122.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 820 0 0 {name=l81 lab=PT}
 C {lab_pin.sym} 2200 880 0 0 {name=l82 lab=T0}
-T {RQ w=0.5u l=122.5u, ~61 k: upper rest of the loop, PT to T0; with RL it puts code 3.5 at +37 uV/K of tilt, the middle of the corners' needs at their own trimmed TR (fast TR 0 SL ~1, slow TR 31 SL ~6)} 2240 890 0 0 0.2 0.2 {}
+T {RQ w=0.5u l=122.5u, ~61 k: upper rest of the loop, PT to T0; with RL it puts code 3.5 at +35 uV/K of tilt, the middle of the corners' needs at their own trimmed TR (fast SL ~1.9 at TR 5, slow SL ~5.6 at TR 27: chords of the quick trims)} 2240 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 850 0 0 {name=RS0 w=0.5u l=10.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 820 0 0 {name=l83 lab=T0}
 C {lab_pin.sym} 2700 880 0 0 {name=l84 lab=T1}
-T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners' needs with half a code spare at each end} 2740 890 0 0 0.2 0.2 {}
+T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.25 M loop x ~1.7 mV/K): the corners' needs at their own TR leave about 1.4 codes spare at each end} 2740 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 1100 0 0 {name=RS1 w=0.5u l=10.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1070 0 0 {name=l85 lab=T1}
 C {lab_pin.sym} 200 1130 0 0 {name=l86 lab=T2}
-T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners' needs with half a code spare at each end} 240 1140 0 0 0.2 0.2 {}
+T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.25 M loop x ~1.7 mV/K): the corners' needs at their own TR leave about 1.4 codes spare at each end} 240 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 1100 0 0 {name=RS2 w=0.5u l=10.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1070 0 0 {name=l87 lab=T2}
 C {lab_pin.sym} 700 1130 0 0 {name=l88 lab=T3}
-T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners' needs with half a code spare at each end} 740 1140 0 0 0.2 0.2 {}
+T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.25 M loop x ~1.7 mV/K): the corners' needs at their own TR leave about 1.4 codes spare at each end} 740 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1200 1100 0 0 {name=RS3A w=0.5u l=5.06u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1070 0 0 {name=l89 lab=T3}
 C {lab_pin.sym} 1200 1130 0 0 {name=l90 lab=VC}
@@ -163,25 +163,25 @@ T {half step} 1740 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 1100 0 0 {name=RS4 w=0.5u l=10.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 1070 0 0 {name=l93 lab=T4}
 C {lab_pin.sym} 2200 1130 0 0 {name=l94 lab=T5}
-T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners' needs with half a code spare at each end} 2240 1140 0 0 0.2 0.2 {}
+T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.25 M loop x ~1.7 mV/K): the corners' needs at their own TR leave about 1.4 codes spare at each end} 2240 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2700 1100 0 0 {name=RS5 w=0.5u l=10.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 1070 0 0 {name=l95 lab=T5}
 C {lab_pin.sym} 2700 1130 0 0 {name=l96 lab=T6}
-T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners' needs with half a code spare at each end} 2740 1140 0 0 0.2 0.2 {}
+T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.25 M loop x ~1.7 mV/K): the corners' needs at their own TR leave about 1.4 codes spare at each end} 2740 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 1350 0 0 {name=RS6 w=0.5u l=10.12u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1320 0 0 {name=l97 lab=T6}
 C {lab_pin.sym} 200 1380 0 0 {name=l98 lab=T7}
-T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.24 M loop x 1.69 mV/K): 6 codes span the corners' needs with half a code spare at each end} 240 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 1350 0 0 {name=RL0 w=0.5u l=80u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RS w=0.5u l=10.12u, ~5.1 k: one code = 35 uV/K of VBPU - VREF (2.1 % of the 0.25 M loop x ~1.7 mV/K): the corners' needs at their own TR leave about 1.4 codes spare at each end} 240 1390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 1350 0 0 {name=RL0 w=0.5u l=71.99u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 1320 0 0 {name=l99 lab=T7}
 C {lab_pin.sym} 700 1380 0 0 {name=l100 lab=CT}
-T {RL w=0.5u l=80u, ~40 k: lower rest of the loop, T7 to CT (with R_CT ~54 k)} 740 1390 0 0 0.2 0.2 {}
+T {RL w=0.5u l=71.99u, ~37 k: lower rest of the loop, T7 to CT (with R_CT ~66 k); with RQ it keeps the step at 35 uV/K and code 3.5 at +35 uV/K} 740 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1350 0 0 {name=MR4 w=2u l=2u m=2 ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1320 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 1180 1350 0 0 {name=l102 lab=SP}
 C {lab_pin.sym} 1220 1380 0 0 {name=l103 lab=NQ4}
 C {lab_pin.sym} 1220 1350 0 0 {name=l104 lab=VDD}
-T {MR4 2 units (m=2): Q4 branch 5.1 uA PTAT, of which ~0.8 uA goes to RRB: Q4 stays near a PTAT current, so V_BE4 bows only -0.45 uV/K^2 (Q3, near zero current, -2.4)} 1240 1390 0 0 0.2 0.2 {}
+T {MR4 2 units (m=2): Q4 branch 5.1 uA PTAT, of which ~0.8 uA goes to RRB: Q4 stays near a PTAT current, so V_BE4 bows only -0.45 uV/K^2 (Q3, at a super-PTAT current, about -0.8)} 1240 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1700 1350 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1720 1320 0 0 {name=l105 lab=NQ4}
 C {lab_pin.sym} 1680 1350 0 0 {name=l106 lab=NQ4}
@@ -351,11 +351,11 @@ C {lab_pin.sym} 2720 2600 0 0 {name=l230 lab=VSS}
 T {GENERATED by tools/sch/ptat_gen.py: edit that file, not this one.} 200 3100 0 0 0.3 0.3 {}
 T {ptat_gen: self-biased PTAT core, npn13G2 1:8, collectors straight under the PMOS mirror (one V_BE + one V_DS,sat).} 200 3140 0 0 0.3 0.3 {}
 T {Needs the start-up block: it senses SP and sinks current from SP while the core is down. 23 uA at typ.} 200 3180 0 0 0.3 0.3 {}
-T {V_PT = I_PTAT x RPT (PTAT), V_CT = 0.533 V_BE3 (CTAT); equal at 27 C, so the loop PT-T0..T7-CT carries no current at 27 C:} 200 3220 0 0 0.3 0.3 {}
+T {V_PT = I_PTAT x RPT (PTAT), V_CT = 0.527 V_BE3 (CTAT); equal at 27 C, so the loop PT-T0..T7-CT carries no current at 27 C:} 200 3220 0 0 0.3 0.3 {}
 T {every code gives the same VBPU at 27 C (pivot), and VREF = V_PT there too. VBPU - VC = k(SL) (V_PT - V_CT); k(SL) = (3.5 - SL) x RS / loop.} 200 3260 0 0 0.3 0.3 {}
-T {SL 0 = tap T0 (V_PT side): VBPU higher at hot; SL 7 = T7: VBPU lower at hot. Step 35 uV/K per code; VBPU - VREF = +159 (SL 0) to -86 (SL 7) uV/K.} 200 3300 0 0 0.3 0.3 {}
-T {VREF ~0.363 V at 27 C (its level centres V_R at 0.95 V), +0.20 mV/K, -0.15 uV/K^2: a star of PT, NQ4 (Q4 near a PTAT current) and VSS.} 200 3340 0 0 0.3 0.3 {}
+T {SL 0 = tap T0 (V_PT side): VBPU higher at hot; SL 7 = T7: VBPU lower at hot. Step 35 uV/K per code; VBPU - VREF = +158 (SL 0) to -88 (SL 7) uV/K.} 200 3300 0 0 0.3 0.3 {}
+T {VREF ~0.363 V at 27 C (its level centres V_R at 0.95 V), +0.20 mV/K, -0.08 uV/K^2: a star of PT, NQ4 (Q4 near a PTAT current) and VSS.} 200 3340 0 0 0.3 0.3 {}
 T {Its slope and the tilt of VBPU about it are the two curvature levers of this cell (design notes, ptat_gen): the tilt carries the bow of the} 200 3380 0 0 0.3 0.3 {}
-T {string (Q3 near zero current) into V_SG,P = V_R - V_BP, which bows the other way to the references; VREF itself stays nearly straight.} 200 3420 0 0 0.3 0.3 {}
-T {Tap Thevenin resistance ~50 to 70 k (loop 0.24 M): the opamp input gate kicks VBPU while the opamp slews. VREF Thevenin ~85 k.} 200 3460 0 0 0.3 0.3 {}
+T {string (Q3 at a super-PTAT current) into V_SG,P = V_R - V_BP, which bows the other way to the references; VREF itself stays nearly straight.} 200 3420 0 0 0.3 0.3 {}
+T {Tap Thevenin resistance ~50 to 70 k (loop 0.25 M): the opamp input gate kicks VBPU while the opamp slews. VREF Thevenin ~85 k.} 200 3460 0 0 0.3 0.3 {}
 T {EN low: SP to VDD (all mirrors off), NQ1 and VBPU to VSS; the loop, the divider and the VREF star discharge through RPT, RB and RRG.} 200 3500 0 0 0.3 0.3 {}

@@ -9,9 +9,10 @@ VSL2 sl2 0 0
 X1 vdd 0 en sl0 sl1 sl2 sp vref vbpu ptat_gen
 .nodeset v(sp)=0.55 v(x1.nq1)=0.75 v(x1.ne)=0.046 v(x1.pt)=0.30 v(x1.t0)=0.32 v(x1.ct)=0.37 v(x1.nq3)=0.75 v(x1.nq4)=0.70 v(vref)=0.30 v(vbpu)=0.30
 .options method=gear reltol=1e-4 itl1=1000
-.save v(vdd) v(vref) v(vbpu) v(sp) v(x1.ne) v(x1.pt) v(x1.ct) i(vdd)
+.save v(vdd) v(vref) v(vbpu) v(sp) v(x1.ne) v(x1.pt) v(x1.ct) v(x1.vc) i(vdd)
 .save @n.x1.xm1.nsg13_lv_pmos[ids] @n.x1.xm1.nsg13_lv_pmos[vds] @n.x1.xm1.nsg13_lv_pmos[vdss]
 .save @n.x1.xmct.nsg13_lv_pmos[vds] @n.x1.xmct.nsg13_lv_pmos[vdss]
+.save @q.x1.xq3.qnpn13g2[ic]
 .save @n.x1.xmpt.nsg13_lv_pmos[vds] @n.x1.xmpt.nsg13_lv_pmos[vdss]
 .save @n.x1.xmr4.nsg13_lv_pmos[vds] @n.x1.xmr4.nsg13_lv_pmos[vdss]
 .control
@@ -40,6 +41,8 @@ while c < 8
     let idd = -dc1.i(vdd) * 1e6
     let vpt = dc1.x1.pt
     let vct = dc1.x1.ct
+    let vcen = dc1.x1.vc
+    let iq3 = dc1.@q.x1.xq3.qnpn13g2[ic] * 1e6
     let m_m1 = (dc1.@n.x1.xm1.nsg13_lv_pmos[vds] - dc1.@n.x1.xm1.nsg13_lv_pmos[vdss]) * 1000
     let m_mct = (dc1.@n.x1.xmct.nsg13_lv_pmos[vds] - dc1.@n.x1.xmct.nsg13_lv_pmos[vdss]) * 1000
     let m_mpt = (dc1.@n.x1.xmpt.nsg13_lv_pmos[vds] - dc1.@n.x1.xmpt.nsg13_lv_pmos[vdss]) * 1000
@@ -83,6 +86,16 @@ let vpt_tc_mv_per_k = (vpt[105] - vpt[0]) / 105 * 1000
 let vct_tc_mv_per_k = (vct[105] - vct[0]) / 105 * 1000
 let idd_27_ua_dc = idd[47]
 print vref_m20_v vref_27_v vref_85_v vref_tc_mv_per_k vref_curv_uv_per_k2 vref_bow_mv i_ptat_m20_ua i_ptat_27_ua i_ptat_85_ua vpt_27_v vct_27_v vpt_tc_mv_per_k vct_tc_mv_per_k idd_27_ua_dc
+* the string's ends and centre, each as the quadratic through -20, 27 and 85 C (code 0's sweep; the
+* centre VC carries the tilt's bow), and Q3's collector current at -20, 27 and 85 C (its bow falls as
+* that current approaches a PTAT one)
+let vpt_curv_uv_per_k2 = ((vpt[105] - vpt[47]) / 58 - (vpt[47] - vpt[0]) / 47) / 105 * 1e6
+let vct_curv_uv_per_k2 = ((vct[105] - vct[47]) / 58 - (vct[47] - vct[0]) / 47) / 105 * 1e6
+let vc_curv_uv_per_k2 = ((vcen[105] - vcen[47]) / 58 - (vcen[47] - vcen[0]) / 47) / 105 * 1e6
+let i_q3_m20_ua = iq3[0]
+let i_q3_27_ua = iq3[47]
+let i_q3_85_ua = iq3[105]
+print vpt_curv_uv_per_k2 vct_curv_uv_per_k2 vc_curv_uv_per_k2 i_q3_m20_ua i_q3_27_ua i_q3_85_ua
 let vbpu_sl0_m20_v = vb[0]
 let vbpu_sl0_27_v = vb[1]
 let vbpu_sl0_85_v = vb[2]

@@ -231,6 +231,23 @@ commit named in signoff/pending.
   0.23 % of drift (SL tables at TR 0 and 31, slow and fast, before and after, in the helper's report
   of this change; the tables are printed by `make corners`).
 
+- **The trimmed curvature bowed upward at every corner after the V_GS iref.** b +0.76 typ, +0.04
+  slow, +1.17 fast, about +0.6 sf and +1.0 fs (quick trims, B_HAT +0.79); fast over the row. Cause:
+  the tilt still carried the -0.45 uV/K^2 (SL 3) bow sized against the old iref's negative
+  curvature; Q3 ran at 0.53 uA at -20 C because its divider took 3.4 of MCT's 5.1 uA. Fix: the
+  divider 1.25x longer (RA + RB 392.5 -> 490.6 um: RA 232.18, RB 258.45) with RL 80 -> 71.99 um, the
+  step, code 3.5, the pivot and V_REF held: Q3 at 1.17 / 2.35 / 3.83 uA over -20 / 27 / 85 C, tilt bow
+  -0.10 / -0.14 / -0.21 uV/K^2 at SL 0 / 3 / 7, V_REF's bow -0.16 -> -0.08 uV/K^2 (ptat_gen_dc, typ).
+  Quick trims with B_HAT +0.20: b +0.20 / -0.55 / +0.57 / +0.04 / +0.40 and drift 0.07 / 0.45 / 0.16 /
+  0.06 / 0.17 % at typ / slow / fast / sf / fs; supply current unchanged. Attempts: 1.15x gave +0.33 /
+  -0.26 / +0.71 (fast's margin 0.29 ppm/K^2); 1.40x gave +0.09 / -0.67 / +0.45 with slow's drift at
+  0.50 %. The net gain is about 1.8 ppm/K^2 of b per uV/K^2 of tilt bow at typ (1.5 slow, 2.3 fast).
+  B_HAT re-measured: +0.20 (fit_b +0.1976, SL 3, TR 16, `--quick --corner typ --b-hat 0`); the chord
+  now aims at +0.055 %. At their own trimmed TR the corners need SL 1.9 (fast) to 5.6 (slow); at the
+  TR ends no corner trims to, fast TR 31 would need SL -0.3 and slow TR 0 SL 6.5 (SL tables at TR 0
+  and 31, slow and fast, `--quick --tables 0,31`). SL_STEP_MIN 0.0028 -> 0.0027: the smallest step
+  measured 48.2 ppm/K at slow TR 31 (SL 6 -> 7).
+
 ## opamp
 
 - **Offset.** σ(V_os) was 1.26 mV with loads 2/8 µm and a pair of 8/4 µm: the load mismatch
