@@ -47,12 +47,13 @@ T_EN = 2.0e-6
 METHOD = ".options method=trap reltol=5e-4"
 FALLBACKS = [(".options method=trap reltol=1e-4", None), (".options method=gear", "0.25n")]
 # Curvature b^ of the trimmed f(T) at typ (ppm/K^2), a product constant. Source: fit_b_ppmK2 =
-# +0.1976 (SL 3, TR 16) printed by `python3 -m refosc.trim --quick --corner typ --b-hat 0` (the chord
-# aimed at 0) on the netlists of the change "ptat_gen: Q3's divider 1.25x longer" (design notes,
-# ptat_gen, "Trimmed curvature bowed upward at every corner after the V_GS iref"). It was +0.79
-# (SL 3, TR 13) on the commit "iref with a V_GS CTAT current and a two-piece trim; ptat_gen with its
-# own V_REF star", and -2.48 before the iref and ptat_gen changes.
-B_HAT = 0.20
+# +0.4308 (SL 3, TR 16) printed by `python3 -m refosc.trim --quick --corner typ --b-hat 0` (the chord
+# aimed at 0) on the netlists of the commit "iref: VCP follows VDD (a self-cascoded sink), wider
+# cascodes; V_REF 4.9 mV lower centres V_R; B_HAT +0.43", before its V_REF change; after it the
+# quick trim at typ (B_HAT +0.43, SL 3, TR 16) gives +0.4309 (design notes, "Curvature target of
+# the slope choice"). Earlier values:
+# -2.48 (first build), +0.79 (V_GS iref, V_REF star), +0.20 (longer V_CT divider).
+B_HAT = 0.43
 C_TARGET = 2726 * B_HAT * 1e-6        # target for f(85)/f(27) - 1
 # Search constants: the nominal change of the searched quantity per code (the first secant), and
 # the smallest step that a code can make at any corner or sample (an evaluated code within half

@@ -112,10 +112,10 @@ C {lab_pin.sym} 2180 600 0 0 {name=l64 lab=SP}
 C {lab_pin.sym} 2220 630 0 0 {name=l65 lab=PT}
 C {lab_pin.sym} 2220 600 0 0 {name=l66 lab=VDD}
 T {MPT 3 units (m=3): V_PT branch, 3 x 2.55 uA} 2240 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2700 600 0 0 {name=RPT w=0.5u l=91.8u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 600 0 0 {name=RPT w=0.5u l=90.56u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2700 570 0 0 {name=l67 lab=PT}
 C {lab_pin.sym} 2700 630 0 0 {name=l68 lab=VSS}
-T {RPT w=0.5u l=91.8u, ~46 k: V_PT = 7.66 uA x 46 k = 0.363 V at 27 C, +1.25 mV/K unloaded; source resistance of the PTAT end of the loop. RPT sets the level of the loop and of VREF (VREF = V_PT at 27 C; V_R = V_REF + V_SG,F): 91.8u puts V_R at 0.950 V at typ, 27 C, mid codes} 2740 640 0 0 0.2 0.2 {}
+T {RPT w=0.5u l=90.56u, ~46 k: V_PT = 7.66 uA x 46 k = 0.363 V at 27 C, +1.25 mV/K unloaded; source resistance of the PTAT end of the loop. RPT sets the level of the loop and of VREF (VREF = V_PT at 27 C; V_R = V_REF + V_SG,F): 90.56u puts V_R at 0.950 V at typ, 27 C, mid codes (the trimmed code at typ); RA/RB and RRG follow it so that V_CT and VREF equal V_PT at 27 C} 2740 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 850 0 0 {name=MCT w=2u l=2u m=2 ng=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 820 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 180 850 0 0 {name=l70 lab=SP}
@@ -128,14 +128,14 @@ C {lab_pin.sym} 680 850 0 0 {name=l74 lab=NQ3}
 C {lab_pin.sym} 720 880 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 720 850 0 0 {name=l76 lab=VSS}
 T {Q3 Nx=1: diode at ~2.35 uA (1.17 at -20 C, 3.83 at 85 C), V_BE3 ~0.69 V at 27 C; its share of MCT sets the bow of V_CT and so of the tilt} 740 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 850 0 0 {name=RA w=0.5u l=232.18u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 850 0 0 {name=RA w=0.5u l=235.67u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 820 0 0 {name=l77 lab=NQ3}
 C {lab_pin.sym} 1200 880 0 0 {name=l78 lab=CT}
-T {RA w=0.5u l=232.18u, ~120 k: divider top; RA + RB = 490.6 um (was 392.5) leaves Q3 more of MCT: the tilt bows -0.14 uV/K^2 at SL 3 (was -0.45), which centres the corners' trimmed b (design notes); R_CT ~66 k} 1240 890 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1700 850 0 0 {name=RB w=0.5u l=258.45u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {RA w=0.5u l=235.67u, ~120 k: divider top; RA + RB = 490.6 um (was 392.5) leaves Q3 more of MCT: the tilt bows -0.14 uV/K^2 at SL 3 (was -0.45), which centres the corners' trimmed b (design notes); R_CT ~66 k} 1240 890 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1700 850 0 0 {name=RB w=0.5u l=254.96u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1700 820 0 0 {name=l79 lab=CT}
 C {lab_pin.sym} 1700 880 0 0 {name=l80 lab=VSS}
-T {RB w=0.5u l=258.45u, ~134 k: V_CT = 0.527 V_BE3, within 0.2 mV of V_PT at 27 C, so that VC = VREF there (the pivot: every code within 25 uV of VREF at 27 C, typ)} 1740 890 0 0 0.2 0.2 {}
+T {RB w=0.5u l=254.96u, ~134 k: V_CT = 0.527 V_BE3, within 0.2 mV of V_PT at 27 C, so that VC = VREF there (the pivot: every code within 25 uV of VREF at 27 C, typ)} 1740 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2200 850 0 0 {name=RQ0 w=0.5u l=122.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 820 0 0 {name=l81 lab=PT}
 C {lab_pin.sym} 2200 880 0 0 {name=l82 lab=T0}
@@ -196,10 +196,10 @@ C {sg13g2_pr/rppd.sym} 2700 1350 0 0 {name=RRB w=0.5u l=804.6u model=rppd body=V
 C {lab_pin.sym} 2700 1320 0 0 {name=l111 lab=NQ4}
 C {lab_pin.sym} 2700 1380 0 0 {name=l112 lab=VREF}
 T {RRB w=0.5u l=804.6u, ~400 k: CTAT arm (weight ~0.22); RRB/RRG set the level, RRA/RRB the slope: VREF +0.20 mV/K} 2740 1390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 1600 0 0 {name=RRG w=0.5u l=854.0u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 1600 0 0 {name=RRG w=0.5u l=830.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1570 0 0 {name=l113 lab=VREF}
 C {lab_pin.sym} 200 1630 0 0 {name=l114 lab=VSS}
-T {RRG w=0.5u l=854.0u, ~430 k: arm to VSS; star Thevenin ~85 k into the regulator's follower gate} 240 1640 0 0 0.2 0.2 {}
+T {RRG w=0.5u l=830.5u, ~430 k: arm to VSS; star Thevenin ~85 k into the regulator's follower gate} 240 1640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=MX10a w=0.5u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1570 0 0 {name=l115 lab=T0}
 C {lab_pin.sym} 680 1600 0 0 {name=l116 lab=SL0B}

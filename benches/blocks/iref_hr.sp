@@ -1,5 +1,6 @@
 iref_hr: worst V_DS - V_DS,sat (PSP vdss) of every device that must stay saturated, at TR 0, 16 and 31
-* M5 and M5D are the bottoms of self-cascodes (their V_DS ~0.1 V, equal by construction): the tops M5T/M5DT are checked.
+* M5, M5D and MCB are the bottoms of self-cascodes (V_DS ~0.1-0.15 V, at the edge of saturation by design): the tops M5T and MCBT are checked
+* (M5DT is a diode).
 * The core is brought up by .nodeset (iref_tran.sp shows the kick and that the core holds).
 * Loads: IN, IF, IOA held at 0.45 V (the NMOS diodes they feed). I_N = i(VLN).
 .options method=gear reltol=1e-4 rshunt=1e12
@@ -30,7 +31,7 @@ foreach c 0 16 31
       set wdev = $d
     end
   end
-  foreach d m2 mc2 m5t m6 mcb mq3
+  foreach d m2 mc2 m5t m6 mcbt mq3
     let mg = @n.x1.x{$d}.nsg13_lv_nmos[vds] - @n.x1.x{$d}.nsg13_lv_nmos[vdss]
     if mg < worst
       let worst = mg

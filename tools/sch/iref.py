@@ -16,6 +16,9 @@ T("Why a MOS V_GS, not a V_BE: the ring is partly switch-limited, so at constant
 T("V_GS(MQ3) moves about +-30 mV with the NMOS corner, so I_N rises 12.6 % at ss and falls 12.2 % at ff: untrimmed f, ss..ff, 1.04 (it was 1.27 with a V_BE).")
 T("Loop ratio K = I(P4)/I(M5D) = 4 keeps I(MQ3) = I(P3) - I(P4)/4 close to PTAT, so V_GS(MQ3) stays nearly straight in T (K = 2: b of I_N -1.2, K = 4: +0.7 ppm/K^2).")
 T("Sum: P4 supplies V_GS/R2 + I(M6), M6 = PTAT copy of M1 sinking from YB; outputs mirror P4 (gate SC), cascoded at VCP.")
+T("VCP = VDD - V_SG(PCB) follows VDD 1:1 because PCB's current comes from a self-cascoded copy of the Z diode (MCB/MCBT): an uncascoded PTAT sink (V_DS = VCP)")
+T("drew 7-15 % more over 1.14-1.26 V, so VCP followed VDD by 40-87 % and the PMOS mirrors changed ratio: I_N line 0.46 -> 0.16 % at ss, -20 C (iref_dc).")
+T("VB (MC2's gate) is a narrower diode than before (MB 0.185u): M2D rises less when hot, MC2 is 50 mV nearer saturation at ss, 85 C, TR 31 (I_N line 0.63 -> 0.29 % there).")
 T("Headroom: every branch is one V_GS plus one V_DS,sat (D6). EN low: SI, SC to VDD; Y, YB, Z, VCP, VB to VSS; cascode-bias branch opened by PCS.")
 T("Trim: R1 and R2 are the same 2-piece network (their ratio, so the TC, is the same at every code). TR4 = 0: R = Rf + D4 + (15-k)(dA+dB); TR4 = 1: R = Rf + (15-k)dB,")
 T("k = TR3..TR0. Chain B (binary, one switch a segment) is always in; chain A (binary, dA = 0.145 dB, one switch a segment) and D4 are bypassed by one TR4")
@@ -26,16 +29,16 @@ s.dev("nmos", "MI1", {"D": "ENB", "G": "EN", "S": "VSS", "B": "VSS"}, "inverter,
 s.dev("pmos", "MI2", {"D": "ENB", "G": "EN", "S": "VDD", "B": "VDD"}, "inverter", w="0.5u", l="0.13u")
 # PTAT core
 s.dev("pmos", "P1", {"S": "VDD", "G": "SI", "D": "P1D", "B": "VDD"}, "unit 4u/4u, 2.5 uA, matched to P2: 16 um^2 (2u/2u: P1/P2 gave 0.6 % of I_N sigma)", w="4u", l="4u")
-s.dev("pmos", "PC1", {"S": "P1D", "G": "VCP", "D": "Y", "B": "VDD"}, "cascode: P1 V_DS fixed vs VDD", w="2u", l="0.5u")
+s.dev("pmos", "PC1", {"S": "P1D", "G": "VCP", "D": "Y", "B": "VDD"}, "cascode: P1 V_DS fixed vs VDD; 16u so its V_SG is low: P1 (4u/4u, V_DS,sat up to 0.29 V hot) keeps its margin under VCP, which no longer falls ~2 mV/K (2u: -10 mV at tt and ff, 85 C, TR 0; 16u: 87 mV)", w="16u", l="0.5u")
 s.dev("pmos", "P2", {"S": "VDD", "G": "SI", "D": "SI", "B": "VDD"}, "unit diode 4u/4u, V_SG ~0.58 V; SI = sense/kick", w="4u", l="4u")
 s.dev("nmos", "M1", {"D": "Y", "G": "Y", "S": "VSS", "B": "VSS"}, "Widlar 1x, 8u/2u: moderate inversion at 2.5 uA, Y ~0.23 V; L=2u keeps DIBL low (VDD push); at l=3u the pair left its regime at ss, -20 C", w="8u", l="2u")
 s.dev("nmos", "MC2", {"D": "SI", "G": "VB", "S": "M2D", "B": "VSS"}, "NMOS cascode: holds M2's V_DS against VDD (DIBL gave 1.2 %/120 mV); gate on VB (MB); 6u/1u, not 16u/0.5u: its off leak from SI (at VDD) was 147 nA at fast", w="6u", l="1u", ng=2)
 s.dev("nmos", "M2", {"D": "M2D", "G": "Y", "S": "R1T", "B": "VSS"}, "Widlar 8x (K=8), 8 fingers of 8u/2u; its V_DS follows VDD, so L=2u", w="64u", l="2u", ng=8)
 # CTAT loop
 s.dev("pmos", "P3", {"S": "VDD", "G": "SI", "D": "P3D", "B": "VDD"}, "half unit 2u/4u, I(P3) ~1.27 uA = I(MQ3) ~0.9 uA + I(M5D) ~0.36 uA", w="2u", l="4u")
-s.dev("pmos", "PC3", {"S": "P3D", "G": "VCP", "D": "Z", "B": "VDD"}, "cascode: high gain at Z", w="2u", l="0.5u")
+s.dev("pmos", "PC3", {"S": "P3D", "G": "VCP", "D": "Z", "B": "VDD"}, "cascode: high gain at Z; 8u (low V_SG) for P3's margin hot, as PC1 (2u: 28 mV at tt and ff, 85 C, TR 0; 8u: 90 mV)", w="8u", l="0.5u")
 s.dev("nmos", "MQ3", {"D": "Z", "G": "YB", "S": "VSS", "B": "VSS"}, "regulated V_GS, 8u/4u in weak inversion: V_GS 0.205 V, -0.39 mV/K at typ; +0.031 V at ss, -0.030 at ff; 32 um^2 (sigma V_T 0.7 mV). At K = 2, 4u/4u gave +770 ppm/K of I_N, 16u/4u -1000; 12u and wider bent I_N(T) at ff (b -2..-19 ppm/K^2)", w="8u", l="4u")
-s.dev("nmos", "M6", {"D": "YB", "G": "Y", "S": "VSS", "B": "VSS"}, "PTAT share into the sum (~0.45 uA), its ratio to M1 sets the TC of I_N: 2.4u -348, 2.5u -280, 2.55u -245 ppm/K (linear fit over -20..85 C, typ, R2 retuned each); l=4u: 10 um^2", w="2.55u", l="4u")
+s.dev("nmos", "M6", {"D": "YB", "G": "Y", "S": "VSS", "B": "VSS"}, "PTAT share into the sum (~0.5 uA), its ratio to M1 sets the TC of I_N: 2.4u -348, 2.5u -280, 2.55u -245 ppm/K (linear fit over -20..85 C, typ, R2 retuned each, old cascode bias); 2.80u with R2 x1.029 holds the chord at -233 ppm/K, 5.44 uA (TR 16, typ, iref_dc) after the VDD-tracking VCP moved it -210 ppm/K; l=4u: 11 um^2", w="2.80u", l="4u")
 s.dev("nmos", "M5", {"D": "M5C", "G": "Z", "S": "VSS", "B": "VSS"}, "loop inverter, one unit like M5D, 1u/4u: K = I(P4)/I(M5D) = 1 x 4 = 4, I(MQ3) = I(P3) - I(P4)/4 ~0.9 uA. K = 2 (M5 1/2 of M5D): I(MQ3) a difference at +7500 ppm/K whose log bent I_N (b -1.2..-3.0 ppm/K^2 typ..ss), 13 dB of loop gain; K = 8: 29 dB, PM under 40 deg; units of 2u/8u put ~1 pF on Z (pole near the UGF)", w="1u", l="4u")
 s.dev("nmos", "M5T", {"D": "SC", "G": "Z", "S": "M5C", "B": "VSS"}, "self-cascode top of M5 (64x its W/L: M5 saturated), twin of M5DT: M5 and M5D see the same V_DS. Without it SC (VDD - V_SG) moved M5's V_DS by 120 mV over 1.14-1.26 V, its ratio to M5D by 3 %, YB by 1.5 mV and I_N by 0.8 % (iref_dc, typ); a cascode on VB instead bent I_N(T) (VB rises 1.2 mV/K); a top of 8x W/L left M5 in triode (I_N 0.49 %)", w="8u", l="0.5u")
 s.dev("nmos", "CYB", {"D": "VSS", "G": "YB", "S": "VSS", "B": "VSS"}, "MOS cap on YB (~0.2 V, weakly inverted): dominant pole of the CTAT loop (23 dB): PM 62 deg typ, 57 at ff 85 C, 70 at ss -20 C; 28u/28u: 49-64 deg, 20u/20u: 35-48 deg (istab, a loop-gain deck of this cell)", w="34u", l="34u")
@@ -44,12 +47,14 @@ s.dev("pmos", "P4", {"S": "VDD", "G": "SC", "D": "P4D", "B": "VDD"}, "sum source
 s.dev("pmos", "PC4", {"S": "P4D", "G": "VCP", "D": "YB", "B": "VDD"}, "cascode: same V_DS as the outputs", w="4u", l="0.5u")
 s.dev("nmos", "M5D", {"D": "M5DC", "G": "Z", "S": "VSS", "B": "VSS"}, "Z diode, one unit: takes I(P3) - I(MQ3) = I(P4)/4 ~0.36 uA", w="1u", l="4u")
 s.dev("nmos", "M5DT", {"D": "Z", "G": "Z", "S": "M5DC", "B": "VSS"}, "self-cascode top of the Z diode, twin of M5T", w="8u", l="0.5u")
-# cascode bias
-s.dev("nmos", "MCB", {"D": "VCP", "G": "Y", "S": "VSS", "B": "VSS"}, "cascode-bias sink, ~0.5 uA (PTAT copy)", w="1.6u", l="2u")
-s.dev("pmos", "PCB", {"S": "PCS", "G": "VCP", "D": "VCP", "B": "VDD"}, "long diode: VCP = VDD - V_SG ~0.45 V at slow", w="0.5u", l="24u")
+# cascode bias: VCP = VDD - V_SG(PCB) at a current that does not depend on VDD, so VCP follows VDD 1:1 and every cascoded mirror
+# keeps its V_DS. The sink is a half copy of the Z self-cascode (M5/M5T, M5D/M5DT): I(P4)/8 ~0.17 uA, nearly flat in T.
+s.dev("nmos", "MCB", {"D": "MCBC", "G": "Z", "S": "VSS", "B": "VSS"}, "cascode-bias sink, bottom, half of M5 (0.5u/4u): I(P4)/8 ~0.17 uA (a full copy, 1u/4u and 8u/0.5u, loads Z twice as much: 5 deg less phase margin at ff, iref_stab). It was a plain PTAT copy of M1 (1.6u/2u on Y) with V_DS = VCP: +7 to +15 % over 1.14-1.26 V, VCP followed VDD by 40-87 % (I_N line up to 0.30 % of its 0.46 % at ss, -20 C) and, PTAT into PCB's strong inversion, VCP fell ~2 mV/K (0.09 V at tt 85 C, TR 31: output cascodes, MCB in triode)", w="0.5u", l="4u")
+s.dev("nmos", "MCBT", {"D": "VCP", "G": "Z", "S": "MCBC", "B": "VSS"}, "self-cascode top, half of M5T (4u/0.5u, same W/L ratio to the bottom as M5T/M5). A top of half that ratio saturates ~30-50 mV lower but, with the bottom deeper in triode, tracks 4-8x worse; a cascode on VB would stack two V_DS,sat", w="4u", l="0.5u")
+s.dev("pmos", "PCB", {"S": "PCS", "G": "VCP", "D": "VCP", "B": "VDD"}, "long diode: VCP = VDD - V_SG: 0.40 V at ss, -20 C, 1.14 V, TR 0 (PIN 68 mV of margin), 0.29 V at ss, 85 C, TR 31 (MCBT 31 mV); shorter raises VCP: 1:1 trade of the two margins", w="0.5u", l="22u")
 s.dev("pmos", "PCS", {"S": "VDD", "G": "ENB", "D": "PCS", "B": "VDD"}, "enable switch of the cascode-bias branch", w="1u", l="0.13u")
-s.dev("pmos", "PB", {"S": "VDD", "G": "SI", "D": "VB", "B": "VDD"}, "MC2 gate bias: 1/8 of P1, ~0.3 uA (YB is only a V_GS now, too low for the old R2 tap)", w="0.5u", l="4u")
-s.dev("nmos", "MB", {"D": "VB", "G": "VB", "S": "VSS", "B": "VSS"}, "diode at high density: VB ~0.61 V, M2D 0.25 V at -20 C, 0.235 V at ff (0.3u/8u left 0.13 V)", w="0.15u", l="12u")
+s.dev("pmos", "PB", {"S": "VDD", "G": "SI", "D": "VB", "B": "VDD"}, "MC2 gate bias: 1/8 of P1, ~0.3 uA (YB is only a V_GS now, too low for the old R2 tap). On SC (flat current) VB stays flat hot and MC2 saturated, but VB then waits for the CTAT loop: start 1.6 -> 3.0 us (iref_start, ff), and SC -> VB -> MC2 -> SI -> P3 -> Z took 14-16 deg of phase margin", w="0.5u", l="4u")
+s.dev("nmos", "MB", {"D": "VB", "G": "VB", "S": "VSS", "B": "VSS"}, "diode at high density, VB ~0.55-0.7 V. Its PTAT current in strong inversion raises VB and M2D ~1.2 mV/K: width trades M2 cold against MC2 hot. 0.15u: M2 82 mV at ss, -20 C, TR 0, MC2 -101 mV (triode) at ss, 85 C, TR 31, where M2's DIBL gave I_N 0.63 % of line; 0.185u: 53 / -52 mV, 0.29 %; 0.21u: 37 / -22 mV (iref_hr, a scratch sweep of temperature)", w="0.185u", l="12u")
 s.dev("nmos", "MBE", {"D": "VB", "G": "ENB", "S": "VSS", "B": "VSS"}, "EN low: VB to VSS", w="0.15u", l="0.13u")
 # start path (level-sensitive, inside the cell). J says "YB is at its working V_GS": MQK, a copy of MQ3 on YB, feeds the
 # mirror PKD/PKM (1:1) against MJ, a fixed sink of 0.09-0.25 uA while EN is high (a long NMOS on EN), so J rises once
@@ -67,14 +72,14 @@ s.dev("nmos", "MJE", {"D": "J", "G": "ENB", "S": "VSS", "B": "VSS"}, "EN low: J 
 s.dev("pmos", "MSK", {"S": "VDD", "G": "SI", "D": "K", "B": "VDD"}, "start sense, 0.15u/4u: ~0.1 uA pull-up of K while SI is low (kick, or core up)", w="0.15u", l="4u")
 s.dev("nmos", "MKR", {"D": "K", "G": "J", "S": "VSS", "B": "VSS"}, "release: K to VSS while J is high", w="0.3u", l="0.5u")
 s.dev("nmos", "MKE", {"D": "K", "G": "ENB", "S": "VSS", "B": "VSS"}, "EN low: K to VSS", w="0.15u", l="0.13u")
-s.dev("nmos", "MKC", {"D": "VCP", "G": "K", "S": "VSS", "B": "VSS"}, "start: VCP low, cascodes on (PCB alone leaves VCP at VDD - 0.25 V while Y = 0)", w="0.3u", l="1u")
+s.dev("nmos", "MKC", {"D": "VCP", "G": "K", "S": "VSS", "B": "VSS"}, "start: VCP low, cascodes on (PCB alone leaves VCP at VDD - 0.25 V while Z = 0)", w="0.3u", l="1u")
 s.dev("nmos", "MKS", {"D": "SC", "G": "K", "S": "VSS", "B": "VSS"}, "start: pulls SC down so P4 charges YB (CYB) at a few uA; at 0.15u/1u (tens of uA) YB overshot by 55 mV and came back through R2 x CYB (~1 us): iref settled in 2.0 us (typ, TR 16); 10u: 1.4 us; 20u: 1.1 us (iref_start)", w="0.15u", l="20u")
 # outputs
-for o, d, casc, n, w, l in [("IN", "N1", "8u", 2, "4u", "2u"), ("IF", "F1", "8u", 2, "4u", "2u"), ("IOA", "O1", "4u", 1, "2u", "1u")]:
+for o, d, casc, n, w, l in [("IN", "N1", "16u", 2, "4u", "2u"), ("IF", "F1", "16u", 2, "4u", "2u"), ("IOA", "O1", "8u", 1, "2u", "1u")]:
     note = (f"{n} output units of {w}/{l} (m={n}; a unit = 2 P4), 2.5 uA each; 8 um^2 a unit against P4's 4 (the f-setting outputs)"
             if o != "IOA" else "1 unit 2u/1u (W/L of 2 P4): the opamp's bias does not set f, so it stays small (SC pole)")
     s.dev("pmos", f"P{o}", {"S": "VDD", "G": "SC", "D": d, "B": "VDD"}, note, w=w, l=l, m=n)
-    s.dev("pmos", f"PC{o}", {"S": d, "G": "VCP", "D": o, "B": "VDD"}, f"output cascode; {o} at ~0.45 V", w=casc, l="1u")
+    s.dev("pmos", f"PC{o}", {"S": d, "G": "VCP", "D": o, "B": "VDD"}, f"output cascode; {o} at ~0.45 V; twice the old width (low V_SG): the mirror above keeps 30 mV more margin at the same VCP (PIN 38 -> 68 mV at ss, -20 C, TR 0), which leaves VCP room for MCBT hot", w=casc, l="1u")
 # enable switches
 s.dev("pmos", "SW1", {"S": "VDD", "G": "EN", "D": "SI", "B": "VDD"}, "EN low: SI to VDD", w="0.5u", l="0.13u")
 s.dev("pmos", "SW2", {"S": "VDD", "G": "EN", "D": "SC", "B": "VDD"}, "EN low: SC to VDD", w="0.5u", l="0.13u")
@@ -87,7 +92,8 @@ for i, n in enumerate(["Y", "Z", "VCP", "YB"]):
 # (leverage d ln f / d ln R 0.846 slow, 0.863 typ, 0.883 fast at TR 16). Lengths: the kit's rppd at typ, 27 C, R = 70 ohm +
 # 256.9 ohm/um at w=1u (140 + 507.8/um at 0.5u, 35 + 129.6/um at 2u, 17.5 + 64.9/um at 4u; wider where l would fall under the
 # kit's 0.5 um), then corrected by a fit of the network's 32 measured resistances (switch R_on included).
-# Rf: 24.51 kohm (R1), 161.88 kohm (R2); R(16) 28.69 / 189.52 kohm; R(0)/R(31) 1.3793.
+# Rf: 24.51 kohm (R1), 166.6 kohm (R2); R(16) 28.69 / 195.0 kohm; R(0)/R(31) 1.3793. R2 is the first fit scaled by 1.029 (every length):
+# with M6 at 2.80u it holds I_N at TR 16 after the cascode-bias change (iref_dc, typ).
 # Four switches more than a plain binary chain per resistor (the four A segments).
 def network(tag, top, lens, widths, sw_w, sw_ng):
     def R(n, a, b, key, note=""):
@@ -112,8 +118,8 @@ network("1", "R1T", {"f": 94.814, "d4": 17.096, "A3": 1.054, "A2": 1.101, "A1": 
                      "B3": 8.467, "B2": 4.128, "B1": 1.958, "B0": 0.873},
         {"f": "1u", "d4": "1u", "A3": "1u", "A2": "2u", "A1": "4u", "A0": "4u", "B3": "1u", "B2": "1u", "B1": "1u", "B0": "1u"},
         "40u", 8)
-network("2", "YB", {"f": 316.986, "d4": 57.545, "A3": 4.244, "A2": 2.116, "A1": 1.036, "A0": 1.211,
-                    "B3": 29.054, "B2": 14.539, "B1": 7.277, "B0": 3.64},
+network("2", "YB", {"f": 326.179, "d4": 59.214, "A3": 4.367, "A2": 2.177, "A1": 1.066, "A0": 1.246,
+                    "B3": 29.897, "B2": 14.961, "B1": 7.488, "B0": 3.746},
         {"f": "0.5u", "d4": "0.5u", "A3": "0.5u", "A2": "0.5u", "A1": "0.5u", "A0": "1u",
          "B3": "0.5u", "B2": "0.5u", "B1": "0.5u", "B0": "0.5u"}, "4u", 1)
 s.write(str(Path(__file__).resolve().parents[2] / "xschem" / "iref.sch"))

@@ -111,7 +111,9 @@ commit named in signoff/pending.
   aims at c = 2726·b̂ = −0.68 %: drift 0.60 % at typ (make typ on the next commit). |b| itself is
   still over the 1.0 ppm/K² budget (pending). After the V_GS iref and ptat_gen's V_REF star the
   curvature at typ changed sign: b̂ = +0.79 ppm/K² (`python3 -m refosc.trim --quick --corner typ
-  --b-hat 0`: SL 3, TR 13, fit_b +0.7851), so the chord now aims at c = +0.22 %.
+  --b-hat 0`: SL 3, TR 13, fit_b +0.7851), so the chord aimed at c = +0.22 %; +0.20 after the
+  longer V_CT divider of ptat_gen, and +0.43 after iref's VCP now follows VDD (fit_b +0.4308, SL 3,
+  TR 16, the same command): the chord aims at c = +0.117 %.
 - **A large temperature jump from a saved state.** Two mismatch samples failed in the first
   signoff run: after the slope search ended at 85 C, the sweep's first point was −20 C, started
   from the 85 C state, and its ring ran irregular periods (120 ns against 55 ns) in the window.
@@ -231,6 +233,14 @@ commit named in signoff/pending.
   0.23 % of drift (SL tables at TR 0 and 31, slow and fast, before and after, in the helper's report
   of this change; the tables are printed by `make corners`).
 
+- **V_R 4.9 mV over 0.95 V again** (0.9549 V at typ, 27 C, SL 3, TR 16, line bench) after the iref
+  changes moved I_F. Fix: V_PT's level (RPT 91.8 -> 90.56 um) and with it V_CT's divider (RB 258.45
+  -> 254.96, RA 232.18 -> 235.67 um, RA + RB kept) and the V_REF star's arm to VSS (RRG 854 -> 830.5
+  um), so that V_CT and V_REF still equal V_PT at 27 C: V_REF 0.35768 V, +0.194 mV/K, bow -0.08
+  uV/K^2, pivot error 52 / 29 / -2 uV at SL 0 / 3 / 7 (ptat_gen_dc, typ; f(27 C) moves under 0.012 %
+  across the codes); V_R 0.95003 V at typ, 27 C, 0.94323 at -20 C, 0.95151 at 85 C (line bench, mid
+  codes, which is the trimmed code at typ). The quick trims keep their codes and curvature (typ SL 3,
+  TR 16, b +0.431; slow SL 6, TR 28, -0.036; fast SL 2, TR 6, +0.689).
 - **The trimmed curvature bowed upward at every corner after the V_GS iref.** b +0.76 typ, +0.04
   slow, +1.17 fast, about +0.6 sf and +1.0 fs (quick trims, B_HAT +0.79); fast over the row. Cause:
   the tilt still carried the -0.45 uV/K^2 (SL 3) bow sized against the old iref's negative
@@ -395,4 +405,34 @@ commit named in signoff/pending.
   on ideal sources for its sensitivities). All of iref's outputs move 0.80 %: the cascode bias VCP
   follows VDD by only 87 %, because MCB (no cascode) draws 9.5 % more over the range, and the PMOS
   mirrors (48 to 51 mV of margin) change their ratio; with VCP forced to track VDD, I_N moves
-  0.47 % (a scratch DC run). Open at this entry: the mend lies in the cascode bias.
+  0.47 % (a scratch DC run). Mended in the next entry.
+- **VCP followed VDD by only 40 to 87 %** (iref since the V_GS change). I_N's line split by cause
+  (one bias made ideal at a time, iref alone, TR 16): at slow, -20 C 0.460 % in all, of which VCP's
+  tracking 0.304, VB 0.015, the PTAT core 0.078, the CTAT loop 0.063 %; at slow, 85 C, TR 31 0.743 %
+  (core 0.475, VCP 0.170). Cause: MCB, a PTAT copy with its drain on VCP, drew 7 to 15 % more over the
+  range. Fix: PCB (0.5u/22u) fed by a half copy of the Z self-cascode (MCB 0.5u/4u with a 4u/0.5u top
+  MCBT, about 0.17 uA, nearly flat in T), so VCP follows VDD 1:1; output cascodes PCIN/PCIF 16u/1u,
+  PCIOA 8u/1u; the core's cascodes PC1 16u/0.5u and PC3 8u/0.5u (VCP no longer falls 2 mV/K, so P1
+  and P3 need lower-V_SG cascodes to keep their margin hot). I_N's line after: 0.160 % (slow, -20 C),
+  0.292 % (slow, 85 C, TR 31), 0.138 / 0.178 % (typ, -20 / 85 C). Headroom at slow, 1.14 V, -20 C
+  (iref_hr) 34.7 mV (PIN, TR 0) -> 53.1 mV (M2, TR 0); CTAT loop phase margin 61.2 / 70.0 / 55.5 deg at
+  typ / slow / fast (iref_stab); start 1.71 / 1.89 / 1.67 us (iref_start). Whole circuit at mid codes
+  (line bench): df at slow 0.397 -> 0.186 % (-20 C) and 0.383 -> 0.283 % (85 C), typ 0.255 -> 0.140 and
+  0.319 -> 0.238 %, fast 0.182 -> 0.090 and 0.288 -> 0.206 %. Measured and not taken: a full-size Z
+  copy (5 deg less margin at fast), narrower MCBT tops (VCP tracks 4 to 8x worse), a self-cascode on Y
+  (line worse), PB on SC for a flat VB (phase margin 14 to 16 deg lower; with a 0.7 pF cap on VB the
+  margin came back but start-up took 3.0 us at fast), a long MB (M2 left 12 to 50 mV cold).
+- **MC2 in triode when hot.** VB rose 1.4 mV/K (MB at a PTAT current), so at 85 C M2D reached 0.42 V,
+  MC2 sat up to 100 mV in triode and M2's DIBL carried VDD into the core (0.74 % at slow, 85 C, TR 31).
+  Partial fix: MB 0.15u -> 0.185u/12u (M2 53 mV cold, MC2 -52 mV hot at slow, 1.14 V, TR 31; 0.15u
+  gave 82 / -101 mV, 0.21u 37 / -22 mV). Left: MC2 52 mV in triode there, for the headroom rows of the
+  start-up issue.
+- **The bias change moved I_N's TC by about -210 ppm/K.** Fix: M6 2.55u -> 2.80u and every R2 length
+  x1.029: -233 ppm/K at 5.437 uA (iref_dc, typ, TR 16), the level within 0.7 % at every corner and code.
+  I_N's bow rose (typ TR 16 +0.67 -> +1.04 ppm/K^2, slow TR 31 -0.55 -> +0.82), because VCP no longer
+  falls hot; the trimmed curvature rose with it (see B_HAT).
+- **A slow mode after a fixed kick.** With a fixed 0.2 us kick (iref_tran) I_N is still settling at 2
+  to 3 us (1.0 % off at typ, 2.3 % at fast): YB overshoots, Z collapses, MCB turns off, VCP rises and
+  starves PC3/PC4 until YB decays through R2 and CYB. The IP's start-up cell is level-sensitive and
+  does not kick so (iref_start and the whole circuit's start settle normally; iref_hold 0.0009 %). No
+  fix; the forced rest-state starts of the start-up issue will run the whole circuit.
