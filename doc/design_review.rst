@@ -39,18 +39,22 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
    * - D3
      - binding
      - A binary R1 cannot span the corner spread with every step under 1.5 %.
-     - Owed: the trim range of the corners issue, part 2 (see D13).
-     - ``trim`` prints the 32-code table, r1_step_pct and the worst code at every corner.
+     - TR decodes into two binary halves whose LSBs differ by 1.15x (see D13): steps 0.83 to
+       1.01 % over a span of 1.32 (R1 tables at typ, slow, fast).
+     - ``trim`` prints the 32-code table, r1_step_pct and the worst code at every corner (row
+       r1_step).
    * - D4
      - major
      - R1 moves the slope after the slope code is chosen.
-     - Provisional TR, then SL, then the final TR within two codes; TR scales all of I_REF (R1).
-     - ``trim`` order of choice; SL tables at TR 0 and 31 (D14).
+     - Provisional TR, then SL, then the final TR within two codes; TR scales all of I_REF (R1),
+       so the slope moves only +0.76 ppm/K per code.
+     - ``trim`` order of choice; SL tables at TR 0 and 31 (``make corners``, slow and fast).
    * - D5
      - binding
      - A slope chosen from 27 C and 85 C leaves a parabola's residual at -20 C.
-     - The chord aims at c = 2726 b^ (b^ measured at typ, a product constant); \|b\| <= 1.0
-       ppm/K^2 at every corner.
+     - The chord aims at c = 2726 b^ (b^ = +0.43 measured at typ, a product constant); the tilt
+       carries a bow against the references' curvature (ptat_gen's V_REF star and V_CT divider):
+       \|b\| <= 0.7 ppm/K^2 at every corner.
      - ``trim`` prints fit_a, fit_b, the worst temperature; project row ``curvature``;
        ``make sweep-long`` (owed, third step of the order of work).
    * - D6
@@ -58,14 +62,15 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - The self-biased references do not fit 1.14 V at slow.
      - One V_GS or V_BE plus one V_DS,sat per branch; npn collectors under the PMOS mirror; R1
        segments low.
-     - Block benches (iref_hr, ptat_gen_dc, opamp_dc, fvf_dc) at slow; headroom rows owed by the
-       start-up issue, part 1.
+     - Block benches (iref_hr, ptat_gen_dc, opamp_dc, fvf_dc) at slow: iref 53.1 mV, fvf_reg's pass
+       device 46.8 mV at TR 31, -20 C; headroom rows owed by the start-up issue, part 1.
    * - D7
      - binding
      - Supply pushing was under-counted; a plain follower cannot meet the 0.8 % row.
      - Follower drain, I_F sink and I_N cascoded; one budget line for V_R - V_BP.
-     - ``trim`` vdd_push at every corner and at -20 and 85 C; ``line`` bench (owed: corners
-       issue, part 4).
+     - ``trim`` vdd_push at every corner and at -20 and 85 C (rows vdd_push, vdd_push_cold,
+       vdd_push_hot); ``line`` bench at every corner (V_R, V_BP, V_R - V_BP, I_N and f over 1.14 to
+       1.26 V at -20 and 85 C).
    * - D8
      - major
      - A supply ramp with EN high leaves the counter uncleared and the kick too early.
@@ -89,9 +94,10 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
    * - D11
      - major
      - The CI simulation budget was not grounded.
-     - CPU per bench measured and printed; runs from their own operating point, banks as one kit
-       device.
-     - CI prints CPU per bench and their sum (``tools/cpu_report.py``).
+     - CPU per bench measured and printed; runs from their own operating point over counted
+       periods, banks as one kit device. The architecture's 3 s of CPU per simulated us is not met
+       (11.2 s/us, ``make typ``): the runs were made fewer and shorter instead.
+     - CI prints CPU per bench and their sum (``tools/cpu_report.py``); on ``signoff/pending``.
    * - D12
      - binding
      - The rail straddles the ring's trip points across corners, bending f(T).
@@ -103,13 +109,19 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - binding
      - A binary R1 cannot cover the corner spread (16.30 to 23.66 MHz at mid codes) with steps
        under 1.5 %.
-     - Owed: the corners issue, part 2.
-     - ``trim`` at every corner (f_mid_mhz, r1 table); mismatch samples.
+     - The cause cut: iref's CTAT current is V_GS/R2 of a weak-inversion NMOS, which moves with the
+       MOS corner against the switch-limited ring (fast/slow at mid codes 1.452 -> 1.22); TR decodes
+       into two pieces. The span covers the corners plus 3 sigma of mismatch at typ, but only about
+       1.5 sigma at slow and fast (on ``signoff/pending``).
+     - ``trim`` at every corner (f_mid_mhz, R1 table); rows f_trim, r1_step, tr_spare and
+       tr_spare_mismatch (30 samples), stretch row f_mid_sigma.
    * - D14
      - binding
      - The R1 code carries slope, so slow runs out of slope code.
-     - Owed: the corners issue, part 3.
-     - ``trim`` SL tables at TR 0 and 31 at slow and fast.
+     - TR leaves the slope nearly alone (+0.76 ppm/K per code) and the slope step is 35 uV/K with
+       code 3.5 at +35 uV/K: each corner's own trimmed TR needs SL 1.9 (fast) to 5.6 (slow).
+     - ``trim`` SL tables at TR 0 and 31 at slow and fast (``make corners``); rows sl_spare and
+       sl_spare_mismatch.
    * - D15
      - major
      - The VDD detector tracks MOS thresholds, so UP can rise while the rail is out of
@@ -119,7 +131,7 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
    * - R1
      - binding
      - Trimming only R1 cannot keep the TC once I_REF is a summed current.
-     - TR switches matched segments of both R1 and the V_BE/R2 resistor.
+     - TR sets R1 and R2 with the same normalised network (now R2 carries the V_GS/R2 current).
      - iref_dc block bench (TC at TR 0, 16, 31); ``trim`` SL tables.
    * - R2
      - binding
