@@ -13,7 +13,8 @@ _85c), the change from 1.14 to 1.26 V of
 and vr_v (V_R, the mean of the two ends: within 0.1 mV of its 1.20 V value, as V_R moves about
 2 mV over the range); without a suffix the worse of the two temperatures (largest magnitude,
 signed) and, for V_R, vr_v_27c, its spread vr_spread_mv over the three temperatures and its
-deviation from 0.95 V at 27 C.
+deviation from 0.95 V at 27 C; df_max_pct and dvsgp_max_mv, the larger magnitude over the two
+temperatures (the project's rows line_push and line_vsgp).
 
 I_N is read through a 0 V source between iref's IN and ring_core's IBN in the bench's own copy of
 the top level (netlist/refosc.spice with that one source added, renamed refosc_line); the product
@@ -61,11 +62,11 @@ class LineRunner(trim.Trimmer):
     the window means of NODES and I_N."""
     MEANS = {**NODES, "in": I_N}
 
-    def deck(self, sl, tr, temp, vdd, stop, from_en):
+    def deck(self, sl, tr, temp, vdd, stop, from_en, t_from):
         if (sl, tr) != (SL, TR):
             raise ValueError("the line bench runs at mid codes only")
         body = top_text() + trim.deck_body(sl, tr, vdd, stop, from_en, top="refosc_line",
-                                           saves=self.MEANS.values())
+                                           saves=self.MEANS.values(), t_from=t_from)
         return spice.compose("refosc line run", body, temp, vdd, self.name, self.seed,
                              top=False, cells=spice.LEAVES)
 
@@ -104,6 +105,9 @@ def main(argv=None):
     fig["vr_v"] = fig["vr_v_27c"]
     fig["vr_spread_mv"] = (max(vrs) - min(vrs)) * 1e3
     fig["vr_err_27c_mv"] = (fig["vr_v_27c"] - V_RAIL) * 1e3
+    # magnitudes for the project's rows (a signed figure under a lone max could pass by sign)
+    fig["df_max_pct"] = max(abs(fig["df_pct_m20c"]), abs(fig["df_pct_85c"]))
+    fig["dvsgp_max_mv"] = max(abs(fig["dvsgp_mv_m20c"]), abs(fig["dvsgp_mv_85c"]))
     for k, v in fig.items():
         digits = 5 if k.startswith(("vr_v", "vsgp_v")) else 4 if "_mhz" in k else 3
         print(f"{k} = {v:.{digits}f}")

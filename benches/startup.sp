@@ -34,7 +34,7 @@ ADAC [d_clko d_rdy] [clk rdy] dac_l
 .model dac_l dac_bridge(out_low=0 out_high=1.2 t_rise=0.1n t_fall=0.1n)
 RCLK clk 0 1meg
 RRDY rdy 0 1meg
-.options method=trap reltol=5e-4
+.options method=trap reltol=1e-3
 .save v(clk) v(rdy) v(en) v(clk_raw) v(up) i(VDD) v(xdut.vref) v(xdut.vr) v(xdut.ibn)
 .control
 set wr_singlescale

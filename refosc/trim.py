@@ -38,13 +38,18 @@ VDDS = [1.14, 1.20, 1.26]
 # 1 us) at slow (-20 C, 1.14 V, SL 7, TR 31; 85 C, 1.2 V, SL 0, TR 0), fast (85 C, 1.26 V) and typ,
 # and their two halves agree within 0.025 % (design notes, "Benches and measurement").
 T_SETTLE, N_PERIODS = 0.2e-6, 4
+# The 32-code R1 table compares neighbouring codes, which settle alike: from 0.15 us their four periods
+# are within 0.008 % of the settled f at 27 C, 1.2 V (typ), so the steps are within 0.003 %.
+T_SETTLE_TABLE = 0.15e-6
 SETTLE_TOL_PCT = 0.05
 # A run that starts over from EN low settles for T_EN first (start-up, then V_R and V_BP).
 T_EN = 2.0e-6
 # Trapezoidal integration at a 0.5 ns max step: the chord f(85)/f(27) within 0.005 % of a 0.1 ns,
 # reltol 1e-4 run, where a 1 ns step is 0.027 % off (design notes, "Benches and measurement").
+# reltol 1e-3 (ngspice's default): f 0.002 to 0.012 % under reltol 5e-4 on twelve runs at typ, slow
+# and fast, 8 % less CPU; no run stopped at either since the level shifter's edge-rate capacitors.
 # A run that stops with "timestep too small" is run again at reltol 1e-4, then with gear at 0.25 ns.
-METHOD = ".options method=trap reltol=5e-4"
+METHOD = ".options method=trap reltol=1e-3"
 FALLBACKS = [(".options method=trap reltol=1e-4", None), (".options method=gear", "0.25n")]
 # Curvature b^ of the trimmed f(T) at typ (ppm/K^2), a product constant. Source: fit_b_ppmK2 =
 # +0.4308 (SL 3, TR 16) printed by `python3 -m refosc.trim --quick --corner typ --b-hat 0` (the chord
@@ -103,12 +108,13 @@ def pin_lines(sl, tr, vdd, en=None):
     return "\n".join(lines)
 
 
-def deck_body(sl, tr, vdd, stop, from_en=False, top="refosc", saves=()):
+def deck_body(sl, tr, vdd, stop, from_en=False, top="refosc", saves=(), t_from=None):
     """One run: from its operating point (one ring node held at 0 V, released at t = 0) or, with
     from_en, from EN low with EN rising at 5 ns. top: the subcircuit of the whole circuit (a bench
     may give its own copy with probes); saves: vectors to save besides the trim's."""
     en = f"PWL(0 0 5n 0 6n {vdd:g})" if from_en else None
-    t_from = T_EN if from_en else T_SETTLE
+    if t_from is None:
+        t_from = T_EN if from_en else T_SETTLE
     ic = "" if from_en else ".ic v(xdut.ring)=0"
     save = " ".join(dict.fromkeys(["v(xdut.ring)", "i(vdd)", *BANDS, *saves]))
     return f"""
@@ -191,17 +197,19 @@ class Trimmer:
     # window means to report besides the bands: {key: saved vector}; a bench's runner adds its own
     MEANS = {}
 
-    def deck(self, sl, tr, temp, vdd, stop, from_en):
+    def deck(self, sl, tr, temp, vdd, stop, from_en, t_from):
         """The whole deck of one run (a bench's runner may compose its own top level)."""
-        return spice.compose("refosc trim run", deck_body(sl, tr, vdd, stop, from_en, saves=self.MEANS.values()),
+        return spice.compose("refosc trim run", deck_body(sl, tr, vdd, stop, from_en, saves=self.MEANS.values(),
+                                                          t_from=t_from),
                              temp, vdd, self.name, self.seed)
 
-    def _attempt(self, sl, tr, temp, vdd, from_en, folder, periods_factor=1.0, periods=N_PERIODS):
+    def _attempt(self, sl, tr, temp, vdd, from_en, folder, periods_factor=1.0, periods=N_PERIODS,
+                 settle=T_SETTLE):
         """One simulation, with the integration fallbacks; returns (Result) or raises."""
-        t_from = T_EN if from_en else T_SETTLE
+        t_from = T_EN if from_en else settle
         # the window holds the periods if f is at most 6 % below the last run's
         stop = t_from + (periods + 1) / self.f_est * 1.06 * periods_factor
-        deck = self.deck(sl, tr, temp, vdd, stop, from_en)
+        deck = self.deck(sl, tr, temp, vdd, stop, from_en, t_from)
         where = f"SL {sl} TR {tr} {temp:g} C {vdd:g} V"
         cpu = 0.0
         for k in range(len(FALLBACKS) + 1):
@@ -241,20 +249,22 @@ class Trimmer:
             bands[key] = measure.mean_over_periods(t, d[vec], rise)
         return Result(f, idd, err, cpu, bands, stop * 1e6)
 
-    def sim(self, sl, tr, temp, vdd=1.2, periods=N_PERIODS):
-        """One point (cached: a point already run with more periods serves a shorter request)."""
+    def sim(self, sl, tr, temp, vdd=1.2, periods=N_PERIODS, settle=T_SETTLE):
+        """One point (cached: a point already run with at least as many periods and as long a settle
+        serves a request)."""
         key = (sl, tr, float(temp), round(float(vdd), 4))
-        if key in self.cache and self.cache[key][1] >= periods:
+        if key in self.cache and self.cache[key][1] >= periods and self.cache[key][2] >= settle:
             return self.cache[key][0]
         where = f"SL {sl} TR {tr} {temp:g} C {vdd:g} V"
-        base = self.out / f"sl{sl}_tr{tr}_t{temp:g}_v{vdd:g}_n{periods}"
+        base = self.out / f"sl{sl}_tr{tr}_t{temp:g}_v{vdd:g}_n{periods}_s{settle * 1e9:.0f}"
         try:
             try:
-                r = self._attempt(sl, tr, temp, vdd, False, base / "op", periods=periods)
+                r = self._attempt(sl, tr, temp, vdd, False, base / "op", periods=periods, settle=settle)
             except measure.MeasureError as e:
                 if "truncated" not in str(e):
                     raise
-                r = self._attempt(sl, tr, temp, vdd, False, base / "op_long", periods_factor=1.6, periods=periods)
+                r = self._attempt(sl, tr, temp, vdd, False, base / "op_long", periods_factor=1.6, periods=periods,
+                                  settle=settle)
         except (OpFailed, measure.MeasureError, spice.SimError) as e:
             # a failed operating point, a resting core, an unsettled or refused window, or a run that
             # no integration method got through: start over from EN low, once
@@ -265,7 +275,7 @@ class Trimmer:
                 raise spice.SimError(f"{where}: from its operating point: {str(e)[:200]}; "
                                      f"from EN low: {e2}") from None
         self.f_est = r.f
-        self.cache[key] = (r, periods)
+        self.cache[key] = (r, periods, settle)
         self.results.append(r)
         print(f"  run {where}: f {r.f / 1e6:.4f} MHz, idd {r.idd * 1e6:.2f} uA, halves differ "
               f"{r.settle_err_pct:.4f} %, cpu {r.cpu:.1f} s", file=self.log, flush=True)
@@ -281,16 +291,17 @@ class Trimmer:
                             lo, hi, k0, TR_SLOPE, TR_STEP_MIN)
 
     def chord(self, sl, tr):
-        """f(85 C)/f(27 C) - 1 - c at this TR. The 27 C point is the SL 3 run at this TR: the slope
-        code pivots at 27 C (f(27 C) within 0.01 % across SL at typ: the SL tables)."""
-        return self.sim(sl, tr, 85, 1.2).f / self.sim(SL_MID, tr, 27, 1.2).f - 1 - self.c_target
+        """f(85 C)/f(27 C) - 1 - c at this SL and TR. Both ends at the same code: the slope code pivots
+        at 27 C only nominally (within 0.07 % across SL at the corners), and a mismatch sample's pivot
+        can be 0.5 % off over four codes, which a 27 C point at SL 3 would fold into the chord."""
+        return self.sim(sl, tr, 85, 1.2).f / self.sim(sl, tr, 27, 1.2).f - 1 - self.c_target
 
     def search_sl(self, tr):
         """SL whose f(85)/f(27) - 1 is nearest C_TARGET (it rises with SL)."""
         return nearest_code(lambda sl: self.chord(sl, tr), 0, 7, SL_MID, SL_SLOPE, SL_STEP_MIN)
 
     def r1_table(self, sl):
-        return np.array([r.f for r in self.many([(sl, tr, 27, 1.2) for tr in range(32)])])
+        return np.array([self.sim(sl, tr, 27, 1.2, settle=T_SETTLE_TABLE).f for tr in range(32)])
 
     def sl_table(self, tr):
         rs = self.many([(sl, tr, t, 1.2) for sl in range(8) for t in (27, 85)])

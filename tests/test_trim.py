@@ -58,17 +58,18 @@ def test_every_pin_has_a_source_impedance():
     assert "VSL0 sl0_d 0 1.2" in text and "VSL1 sl1_d 0 0" in text and "VTR4 tr4_d 0 1.2" in text
 
 
-def test_a_cached_point_serves_only_as_many_periods_as_it_was_run_with(tmp_path):
+def test_a_cached_point_serves_only_requests_it_is_as_good_as(tmp_path):
     from refosc.trim import Result, Trimmer
     calls = []
 
     class Fake(Trimmer):
-        def _attempt(self, sl, tr, temp, vdd, from_en, folder, periods_factor=1.0, periods=6):
-            calls.append(periods)
+        def _attempt(self, sl, tr, temp, vdd, from_en, folder, periods_factor=1.0, periods=6, settle=2e-7):
+            calls.append((periods, settle))
             return Result(20e6, 80e-6, 0.0, 1.0, {}, 0.5)
     tm = Fake("typ", {}, None, tmp_path, log=open("/dev/null", "w"))
-    tm.sim(3, 16, 27, 1.2, periods=4)
-    tm.sim(3, 16, 27, 1.2, periods=4)          # served from the cache
-    tm.sim(3, 16, 27, 1.2, periods=6)          # needs more periods: run again
-    tm.sim(3, 16, 27, 1.2, periods=4)          # the 6-period run serves it
-    assert calls == [4, 6]
+    tm.sim(3, 16, 27, 1.2, periods=4, settle=1.5e-7)
+    tm.sim(3, 16, 27, 1.2, periods=4, settle=1.5e-7)     # served from the cache
+    tm.sim(3, 16, 27, 1.2, periods=4, settle=2e-7)       # a longer settle: run again
+    tm.sim(3, 16, 27, 1.2, periods=6, settle=2e-7)       # more periods: run again
+    tm.sim(3, 16, 27, 1.2, periods=4, settle=1.5e-7)     # the last run serves it
+    assert calls == [(4, 1.5e-7), (4, 2e-7), (6, 2e-7)]

@@ -95,6 +95,21 @@ commit named in signoff/pending.
   --quick --corner typ`, the chained one from the commit before this change): both choose SL 2,
   TR 19; drift 0.596 % (chained, 17 runs) and 0.597 % (operating point, 12 runs); each of the eight
   temperatures agrees within 0.006 %.
+- **The slope chord took f(27 C) from SL 3, which a mismatch sample's pivot breaks.** In the first
+  CI run of the corners issue, sample 29 chose SL 7 (outside the spare codes) and drifted 0.542 %,
+  sample 18 0.551 %: the chord used f(27 C) at SL 3 and TR_p, but the sample's f(27 C) fell 0.50 %
+  from SL 3 to SL 7 (the PTAT core's HBT mismatch, sigma 10 % of area per device in the kit, moves
+  V_PT against V_CT at 27 C, so the tap string is no longer level there). Fix: the chord takes both
+  ends at the same SL (one more run per slope code tried): sample 29 then chooses SL 6 with 0.212 %
+  of drift, sample 18 SL 5 with 0.209 % (trim --quick at their seeds, this commit).
+- **CI cost after the redesigns** (first CI run of the corners issue, 8 jobs at once): 4525 s of CPU
+  over the benches (trim 3479, startup 542, extremes 376, ring 90, pd 38), over the 4500 s aim, with
+  the line bench not yet run (signoff runs only the benches that a row names). Levers taken, each
+  measured with eight trims at once: reltol 1e-3 instead of 5e-4 (f 0.002 to 0.012 % lower on twelve
+  runs at typ, slow and fast, about 8 % less CPU, no run stopped at either since the level shifter's
+  edge-rate capacitors), the R1 table's runs settled for 0.15 instead of 0.2 us (neighbouring codes
+  settle alike: 0.008 % at 27 C): a corner's full trim 291 -> 224 s (typ) and 312 -> 251 s (slow),
+  the samples -5 % in spite of the extra chord runs.
 - **The pd and startup decks overrode the corner's supply.** Both held `.param vdd=1.2`, which
   ngspice read after signoff's `.param vdd=...` and kept (the last definition wins): the pd bench at
   fast ran at 1.2 V rather than 1.26 V, the startup bench at slow at 1.2 V rather than 1.14 V. Fix:
