@@ -24,41 +24,58 @@ after enable and start-up.
 
 | cell | job |
 |---|---|
-| ptat_gen | npn13G2 1:8 PTAT core; V_REF ≈ 0.35 V; V_BPU = V_REF tilted by the slope code SL about 27 C |
+| ptat_gen | npn13G2 1:8 PTAT core; V_REF ≈ 0.358 V from a star of its own (+0.19 mV/K); V_BPU = V_REF tilted by the slope code SL about 27 C |
 | opamp | two-stage Miller buffer V_BPU → V_BP (PMOS starving gates) |
-| iref | PTAT Widlar current summed with V_BE/R2; TR trims matched segments of both resistors |
+| iref | PTAT Widlar current summed with V_GS/R2 of a weak-inversion NMOS (which tracks the MOS corner against the ring); TR sets R1 and R2 through one two-piece network |
 | startup | level-sensitive kick of both self-biased cores; UP when both are up and VDD is in range |
-| fvf_reg | folded flipped-voltage follower: V_R = V_REF + V_SG of a replica of the starving PMOS |
-| ring_core | five starved stages, NMOS bias mirror, V_BP and V_BN decoupling (the layout core) |
-| lvl_shift | squaring buffer on V_R and a cross-coupled shifter to VDD: CLK_RAW |
+| fvf_reg | folded flipped-voltage follower: V_R = V_REF + V_SG of a replica of the starving PMOS, 0.950 V at typ |
+| ring_core | five starved stages, NMOS bias mirror, V_BP and V_BN decoupling, estimated wire loads (the layout core) |
+| lvl_shift | squaring buffer on V_R and a cross-coupled shifter to VDD, with edge-rate capacitors: CLK_RAW |
 | clk_ready | rtl/clk_ready.sv: ready after 32 ring cycles; clear on !(en & up) |
+
+The design notes (doc/design-notes.md) hold each failure met and its fix, and the changes of
+principle against the architecture; the design review's cases are in doc/design_review.rst.
 
 ## Results
 
-Figures of the signoff run of the CI on commit c4924e1 (`signoff run signoff/refosc.toml`,
-schematic netlists, no layout); rows marked unmet are on `signoff/pending`.
+Figures of the signoff run of the CI on a clean clone of commit f2bb7e2 (`signoff run
+signoff/refosc.toml`, schematic netlists with estimated wire loads, no layout; SIGNOFF OPEN, with
+every open row on `signoff/pending`). CPU seconds summed over all benches in that run: 3,948
+(trim 2,963, startup 428, extremes 298, line 134, ring 86, pd 38).
 
 | row | limit | typ | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
-| f after trim (MHz) | 19.8 – 20.2 | 20.043 | 18.317 (unmet) | 21.251 (unmet) | 20.058 | 19.958 |
-| largest R1 step (%) | ≤ 1.5 | 0.857 | 0.870 | 0.848 | 0.871 | 0.864 |
-| drift −20..85 C (%) | ≤ 1.0 | 0.597 | 1.538 (unmet) | 0.634 | 0.833 | 0.573 |
-| 1.14 → 1.26 V at the corner's temperature (%) | ≤ 0.8 | 0.417 | 0.809 (unmet) | 0.259 | 0.501 | 0.376 |
-| EN to clock-ready (µs) | ≤ 3.0 | 2.306 | 2.955 | 2.037 | 2.386 | 2.263 |
-| period error after ready (%) | ≤ 1.0 | 0.0012 | 0.0010 | 0.0003 | 0.0011 | 0.0030 |
-| supply current (µA) | ≤ 160 (typ) | 79.98 | | | | |
-| power-down current (µA) | ≤ 1.0 (fast) | | | 0.220 | | |
-| drift, 30 mismatch samples at typ (%) | ≤ 1.5 | 0.446 – 1.430 (CI run on f148627; on c4924e1 sample 26 stopped at −20 C, since mended) | | | | |
+| f after trim (MHz) | 19.8 – 20.2 | 19.921 | 20.055 | 20.087 | 20.070 | 19.924 |
+| trimmed TR (at least 2 codes spare) | 2 – 29 | 16 | 28 | 6 | 15 | 20 |
+| chosen SL (at least 1 code spare) | 1 – 6 | 3 | 6 | 2 | 3 | 3 |
+| largest R1 step (%) | ≤ 1.5 | 0.965 | 0.944 | 1.001 | 0.934 | 0.994 |
+| drift −20..85 C (%) | ≤ 1.0 | 0.178 | 0.219 | 0.208 | 0.164 | 0.225 |
+| curvature b of f(T) (ppm/K²) | ±1.0 | +0.420 | −0.049 | +0.688 | +0.335 | +0.573 |
+| 1.14 → 1.26 V after trim, −20 C (%) | ≤ 0.8 | 0.177 | 0.293 | 0.127 | 0.262 | 0.168 |
+| 1.14 → 1.26 V after trim, 85 C (%) | ≤ 0.8 | 0.240 | 0.335 | 0.236 | 0.317 | 0.230 |
+| 1.14 → 1.26 V at mid codes, line bench (%) | ≤ 0.8 | 0.240 | 0.287 | 0.206 | 0.267 | 0.224 |
+| EN to clock-ready (µs) | ≤ 3.0 | 2.241 | 2.422 | 2.136 | 2.278 | 2.315 |
+| period error after ready (%) | ≤ 1.0 | 0.020 | 0.038 | 0.131 | 0.066 | 0.041 |
+| runs at the code extremes that failed (of 8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| supply current (µA) | ≤ 160 (typ) | 88.28 | | | | |
+| power-down current (µA) | ≤ 1.0 (fast, 85 C) | | | 0.376 | | |
+| ring_core alone, curvature (ppm/K²) | ±1.0 | | | −1.278 (unmet, on pending) | | |
 | model error (%) | ≤ 0.5 | not built | | | | |
 
-Trim at typ: SL 2, TR 19. `make typ` on a clean clone of the same commit: 20.043 MHz, 80.0 µA,
-EN to clock-ready 2.260 µs, 14.7 s of CPU per simulated µs (over the architecture's 3 s/µs).
+Over the 30 mismatch samples at typ: drift 0.104 – 0.302 % (limit 1.5), trimmed TR 13 – 24, SL
+2 – 6, and a sigma of the untrimmed f at mid codes of 2.36 % (stretch row, at most 3 %).
+
+`make typ` on commit f2bb7e2: SL 3, TR 16, 19.921 MHz, 88.3 µA, EN to clock-ready 2.241 µs,
+12.0 s of CPU per simulated µs in the trim and 13.3 s/µs in the start-up run (over the
+architecture's 3 s/µs, on `signoff/pending`).
 
 ## Commands
 
     make typ        # whole circuit at 1.2 V, 27 C: trim, then start through the counter; prints
                     # the frequency, supply current, time to clock-ready and CPU s per simulated us
-    make corners CORNER=slow TEMP=-20   # one corner (full trim, supply sweeps), or all without CORNER
+    make corners    # all five corners (full trim, supply sweeps, start-up; SL tables at TR 0 and
+                    # 31 at slow and fast) and the 30 fixed-seed mismatch samples, JOBS at a time
+    make corners CORNER=slow TEMP=-20   # one corner, start-up at that temperature
     make netlist    # xschem/CELL.sch -> netlist/CELL.spice (generated; fails on a missing symbol)
     make test       # pytest suite and the clock-ready counter's bench
     make layout | pex | model | sweep-long   # not built yet: they say so and fail
