@@ -51,11 +51,26 @@ def corners():
     return out
 
 
+# Crossings (the start-up issue, part 4): process, passives, temperature and supply combined where
+# the specification's five corners do not combine them. Outside CI: `make crossings`.
+CROSSINGS = {
+    "ss_hot": {"process": "ss", "vdd": 1.14, "temp": 85.0, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "ff_cold": {"process": "ff", "vdd": 1.26, "temp": -20.0, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ff_hot_lowv": {"process": "ff", "vdd": 1.14, "temp": 85.0, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ff_wcs": {"process": "ff", "vdd": 1.2, "temp": 27.0, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "ss_bcs": {"process": "ss", "vdd": 1.2, "temp": 27.0, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+}
+
+
 def corner(name):
+    """A corner of the specification, or a crossing, by name; any other name is an error."""
     table = corners()
-    if name not in table:
-        raise SimError(f"unknown corner '{name}': the specification's corners are {', '.join(table)}")
-    return table[name]
+    if name in table:
+        return table[name]
+    if name in CROSSINGS:
+        return dict(CROSSINGS[name])
+    raise SimError(f"unknown corner '{name}': the specification's corners are {', '.join(table)}; "
+                   f"the crossings are {', '.join(CROSSINGS)}")
 
 
 def _dio(process):
