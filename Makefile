@@ -5,7 +5,7 @@ CORNER ?=
 TEMP   ?=
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: typ corners netlist test rtl deps logic layout pex model sweep-long clean
+.PHONY: typ corners crossings netlist test rtl deps logic layout pex model sweep-long clean
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
@@ -26,6 +26,11 @@ typ: deps rtl
 # the 30 fixed-seed mismatch samples at typ, JOBS at a time (default: every core).
 corners: deps rtl
 	$(PYTHON) -m refosc.corners $(if $(CORNER),--corner $(CORNER)) $(if $(TEMP),--temp $(TEMP)) $(if $(JOBS),--jobs $(JOBS))
+
+# Each block's shortest bench at the crossings of process, passives, temperature and supply that the
+# five corners leave out (refosc/crossings.py), JOBS at a time. Outside CI; results in the design notes.
+crossings: deps rtl
+	$(PYTHON) -m refosc.crossings $(if $(JOBS),--jobs $(JOBS))
 
 logic:
 	bash benches/logic/run.sh

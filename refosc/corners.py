@@ -25,9 +25,10 @@ def figures(text):
     return {m.group(1): float(m.group(2)) for m in re.finditer(r"(?m)^(\w+) = ([-+0-9.eE]+)\s*$", text)}
 
 
-def job(args):
+def job(args, out=None):
+    """Run one command; its output goes to OUT/NAME.log (or out/NAME.log). (name, exit code, figures)."""
     name, cmd = args
-    log = OUT / f"{name}.log"
+    log = (out or OUT) / f"{name}.log"
     with open(log, "w") as fh:
         code = subprocess.call(cmd, cwd=ROOT, stdout=fh, stderr=subprocess.STDOUT)
     return name, code, figures(log.read_text(errors="replace"))

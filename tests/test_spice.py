@@ -61,3 +61,14 @@ def test_make_corners_refuses_an_unknown_corner(capsys):
     from refosc import corners
     assert corners.main(["--corner", "nokit"]) == 2
     assert "unknown corner 'nokit'" in capsys.readouterr().err
+
+
+def test_crossings_are_corners_by_name_but_not_of_the_specification():
+    assert spice.corner("ff_wcs")["res"] == "wcs" and spice.corner("ff_wcs")["process"] == "ff"
+    assert "ff_wcs" not in spice.corners()
+
+
+def test_make_crossings_refuses_an_unknown_crossing(capsys):
+    from refosc import crossings
+    assert crossings.main(["--crossing", "nokit"]) == 2
+    assert "unknown crossing 'nokit'" in capsys.readouterr().err
