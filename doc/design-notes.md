@@ -328,6 +328,10 @@ commit named in signoff/pending.
   I_F (the triode sink gave it 85 to 96 %): f at mid codes +1.6 % (fast) to +3.1 % (slow), the
   untrimmed TC -55 to -75 ppm/K (about one slope code). Phase margin 55.3 to 58.7 deg at no load,
   79 to 83 at 20 uA, 88 to 90.5 at 60 uA over the five corners (fvf_stab).
+- **The loop-gain probe sat inside the cell.** VPRB, a 0 V source from X to the pass gate XG for
+  the loop-gain deck, was an ideal source inside a block, which the specification allows nowhere
+  and LVS would refuse. Fix: VPRB removed, the pass gate back on X; the stab bench inserts its own
+  probe into a renamed copy of the cell (entry below). No other netlist changed (`make netlist`).
 
 ## lvl_shift
 
