@@ -138,6 +138,14 @@ commit named in signoff/pending.
   (started from the −5 C state) stopped with "timestep too small" at a start-up node with trap at
   both tolerances and with gear at 0.25 ns. Fix: such a point starts over from EN low, as a refused
   waveform does; the same seed then gives drift 0.818 % (trim at the sample's header, standalone).
+- **Every AC analysis solved its own operating point from zero.** ngspice's `ac` starts each time
+  from junction initialisation and gmin stepping: 0.4 s of CPU per operating point of the whole
+  circuit, 17 s for one temperature of the stab bench (4 operating points, 16 AC analyses). Fix: the
+  first operating point (-20 C, TR 0, no load) is solved in a run of its own and its node voltages
+  become .nodeset lines of the AC run, where the other temperatures (`option temp`), codes and loads
+  (`alter`) then need a few Newton steps each: 1.7 s for that temperature, 6 to 8 s of CPU a corner
+  for the whole bench. The operating points agree within 4 uV with those solved from zero (V_REF
+  and V_R at typ, 85 C, from a -20 C nodeset).
 
 ## ring_core
 
