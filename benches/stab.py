@@ -66,8 +66,8 @@ SL = trim.SL_MID
 # mean ring current) for the current's swing within a period. The mean, from
 # `python3 benches/stab.py --ring-current --corner X` (whole circuit, SL 0/7, TR 0/31, -20/85 C, the
 # corner's supply), is largest at SL 7, TR 31, 85 C at every corner: typ 9.12, slow 7.95, fast
-# 10.69, sf 9.03, fs 9.11 uA. The regulator's margin rises with load (fast, TR 0, -20 C: 57, 65, 76,
-# 91, 101, 101, 101 deg at 0, 2, 5, 10, 20, 30, 40 uA), so the no-load end binds.
+# 10.69, sf 9.03, fs 9.11 uA. The regulator's margin rises with load (fast, TR 0, -20 C: 56, 65, 76,
+# 91, 101, 101 deg at 0, 2, 5, 10, 20, 30 uA), so the no-load end binds.
 I_RING_MAX = 33e-6
 # AC band: the opamp's dominant pole lies near 0.4 kHz and the iref loop's near 50 kHz (CYB at YB),
 # the unity-gain frequencies between 0.7 and 50 MHz; the phase crossings lie below 20 MHz.

@@ -76,7 +76,10 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - A supply ramp with EN high leaves the counter uncleared and the kick too early.
      - Level-sensitive start-up per core; UP; counter cleared on !(en & up).
      - ``logic`` bench (clear from all-ones while up is low; 50 ns EN-low pulse); ``ramp`` bench
-       owed by the start-up issue, part 3.
+       owed by the start-up issue, part 3. Stability of the loops (the start-up issue, part 2):
+       ``stab`` bench at every corner, rows ``stab_opamp`` (opamp buffer on the ring's V_BP load, at
+       least 60 deg), ``stab_fvf_noload`` and ``stab_fvf_load`` (fvf_reg at 0 and 33 uA, at least
+       45 deg) and ``stab_iref`` (iref's CTAT loop, at least 45 deg).
    * - D9
      - major
      - A core resting at zero can look alive.

@@ -290,6 +290,19 @@ commit named in signoff/pending.
   margin fell from 74° to 58°. Fix: 12 µm loads and a fourth Miller unit: 70.6° (opamp_stab, typ).
 - **Miller capacitor in depletion.** With 0.1–0.2 V across it no MOS gate inverts, so it gives
   about 2.5 fF/µm² and needs 400 µm² for ~1 pF. Accepted for the first cut.
+- **Phase margin under 60° on the real V_BP load.** The stab bench (the buffer in the whole circuit,
+  the ring held with its starving gates at their largest capacitance, its decoupling XCBP and wires
+  on V_BP) gave 58.5° at typ, 59.6° at slow and 57.1° at fast, worst at TR 31 (the largest I_OA: UGF
+  2.6 to 2.9 MHz), where opamp_stab had given 70.6° on 1 pF to V_R + 0.2 pF. Cause: the real load is
+  heavier, so the output pole sits closer to the UGF. Fix: RZ 40u -> 70u (20 -> 35.7 kΩ): the Miller
+  zero moves into the LHP, near 6 MHz by estimate, and its lead offsets that pole: 66.8° (fast) to
+  69.0° (slow), gain margin at least 17.3 dB (stab bench, `signoff sim` at every corner, -20/27/85
+  C, TR 0/31, same commit). RZ 60u gave 63.9° and 80u 69.4° with 16.4 dB of gain margin (fast). The
+  DC figures do not move (opamp_dc at typ and slow: offset 0.16 µV, line, margins alike to five
+  digits); the settling from EN is shorter, 0.590 -> 0.528 µs (opamp_tran, typ). The whole circuit
+  keeps its figures: trim at typ f 19.921 MHz, drift 0.179 % (0.178 % in the CI run of f2bb7e2), SL
+  3, TR 16, 88.22 µA (`signoff sim ... trim --corner typ --samples 0`, commit "opamp: RZ 40u ->
+  70u").
 
 ## fvf_reg
 
@@ -340,6 +353,15 @@ commit named in signoff/pending.
   the loop-gain deck, was an ideal source inside a block, which the specification allows nowhere
   and LVS would refuse. Fix: VPRB removed, the pass gate back on X; the stab bench inserts its own
   probe into a renamed copy of the cell (entry below). No other netlist changed (`make netlist`).
+- **Loop gain in the whole circuit.** The stab bench splits the pass-gate net in its copy of the
+  cell and measures the return ratio by double injection, biased by the real iref and ptat_gen, on
+  the ring's V_R load: no load 56.4° (fast) to 60.8° (slow), UGF 4.7 to 6.2 MHz, worst at TR 0 (the
+  smallest I_F); at 33 µA 99.7 to 100.6°. The mean current the IP draws from V_R is 7.95 (slow) to
+  10.69 µA (fast), largest at SL 7, TR 31, 85 C (`python3 benches/stab.py --ring-current`); the
+  load row takes three times it, the architecture's range. The margin rises with the load (fast,
+  TR 0, -20 C: 56, 65, 76, 91, 101° at 0, 2, 5, 10, 20 µA), so the no-load end binds. A plain
+  voltage injection at X would read 92° where the double injection gives 58° (typ, 27 C, TR 0):
+  the pass gate's Miller-multiplied capacitance is no high impedance.
 
 ## lvl_shift
 
@@ -380,6 +402,12 @@ commit named in signoff/pending.
   against MJ 0.15/4 µm, both minimum area), which mismatch and the cold V_BE ate; each time J
   dipped, K pulled VCP low. Fix: MJ 0.15/12 µm (3× weaker): J sits at 1.16 V and the periods are
   50.5 ns to the last digit on the same seed at −20 C; start at typ, slow, fast unchanged (iref_start).
+- **CTAT loop margin in the whole circuit.** The stab bench (probe at the gates of M5 and M5T in
+  its copy of the cell, double injection) gives 53.2° (fast) to 57.7° (slow), worst at 85 C and
+  TR 31 at every corner, UGF 0.99 to 1.16 MHz, gain margin at least 18.5 dB. At the corners' own
+  temperatures it reads 59.2° (typ, 27 C), 68.3° (slow, -20 C) and 53.2° (fast, 85 C), about 2°
+  under iref_stab's 61.2 / 70.0 / 55.5°, whose voltage injection at the M5 gates read 2.4° high
+  (typ, 85 C, TR 31: 57.5 against 55.1°). Met (at least 45°); no change.
 
 ## startup
 
