@@ -23,6 +23,7 @@ OUT = ROOT / "build" / "crossings"
 BENCHES = [
     ("ring", "benches/ring.py --corner {c} --dir {d}"),
     ("extremes", "benches/extremes.py --corner {c} --dir {d}"),
+    ("stab", "benches/stab.py --corner {c} --dir {d}"),
     ("ptat_gen_dc", "-m refosc.spice benches/blocks/ptat_gen_dc.sp --corner {c} --dir {d}"),
     ("opamp_dc", "-m refosc.spice benches/blocks/opamp_dc.sp --corner {c} --dir {d}"),
     ("iref_dc", "-m refosc.spice benches/blocks/iref_dc.sp --corner {c} --dir {d}"),
