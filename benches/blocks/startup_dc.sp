@@ -1,12 +1,13 @@
 startup_dc: sense thresholds and the VDD detector of the start-up cell, cores stood in by ideal currents
-* SP and SI are each a unit PMOS diode (w=2u l=2u) fed by a current source, like the cores' mirror gates.
+* SP and SI are each a PMOS diode fed by a current source, like the cores' mirror gates: SP one unit (w=2u l=2u),
+* SI two (m=2), as iref's P2 has two units and the cell's SI copies are doubled to match.
 * i_thr_p_ua / i_thr_i_ua: core current at which DSx crosses VDD/2 (the kick stops, UPx rises);
 * vok_rise_vdd_v / vok_fall_vdd_v: VDD detector threshold (VOK at VDD/2) up and down, cores at 2.5 uA.
 .options method=gear reltol=1e-4 rshunt=1e12
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
 XPP SP SP VDD VDD sg13_lv_pmos w=2u l=2u
-XPI SI SI VDD VDD sg13_lv_pmos w=2u l=2u
+XPI SI SI VDD VDD sg13_lv_pmos w=2u l=2u m=2
 ISP SP 0 2.5u
 ISI SI 0 2.5u
 XS VDD 0 EN SP SI UP startup

@@ -11,6 +11,9 @@ KICK = dict(w="0.15u", l="4u")     # gate KN at VDD: a few uA out of the gate no
 # VDD detector: threshold V_SG(MD1) + V_GS(MX) ~1.0 V at typ (both ~0.1 uA, long devices for overdrive)
 MD1W, MD1L, MXW, MXL, MY2L = "0.15u", "8u", "0.15u", "2u", "12u"
 COPY = dict(w="0.15u", l="4u")     # 1/27 of a unit on SI: ~0.09 uA for the VDD detector
+# iref's SI diode is two units (P2, m=2: its lower V_SG gives the M2/MC2 branch headroom at 1.14 V), so
+# every copy on SI is doubled (m=2) and carries the current it carried from the one-unit diode.
+SI_M = 2
 
 s = Sch()
 for k, n in [("io", "VDD"), ("io", "VSS"), ("in", "EN"), ("io", "SP"), ("io", "SI"), ("out", "UP")]:
@@ -26,7 +29,8 @@ T("EN low: DSx, VN, F to VSS; kicks opened; SP/SI pulled to VDD by the cores; UP
 s.dev("nmos", "MI1", {"D": "ENB", "G": "EN", "S": "VSS", "B": "VSS"}, "own inverted enable; weak pull-down: ENB falls ~20 ns after EN so MR holds DS through the EN edge", w="0.15u", l="4u")
 s.dev("pmos", "MI2", {"S": "VDD", "G": "EN", "D": "ENB", "B": "VDD"}, "", w="0.3u", l="0.13u")
 for c, g in [("P", "SP"), ("I", "SI")]:
-    s.dev("pmos", f"MS{c}", {"S": "VDD", "G": g, "D": f"DS{c}", "B": "VDD"}, "sense, 1/4 unit: ~0.6 uA when the core is up", **SENSE)
+    s.dev("pmos", f"MS{c}", {"S": "VDD", "G": g, "D": f"DS{c}", "B": "VDD"}, "sense, 1/4 unit: ~0.6 uA when the core is up"
+          + (" (m=2 on iref's two-unit SI diode)" if c == "I" else ""), **SENSE, m=SI_M if c == "I" else 1)
     s.dev("nmos", f"ML{c}", {"D": f"DS{c}", "G": "EN", "S": "VSS", "B": "VSS"}, "weak load ~0.2 uA: threshold ~25 % of the core current; gate EN (gate at VDD leaks ~40 nA through the oxide when off); MR holds DS low while its gate couples the EN edge", **LOAD)
     s.dev("nmos", f"MR{c}", {"D": f"DS{c}", "G": "ENB", "S": "VSS", "B": "VSS"}, "EN low: DS to VSS", w="0.15u", l="0.13u")
     # DSx -> inverter -> KNx (high = core low) -> inverter -> UPx
@@ -38,14 +42,14 @@ for c, g in [("P", "SP"), ("I", "SI")]:
     s.dev("nmos", f"MK{c}1", {"D": g, "G": f"KN{c}", "S": f"KS{c}", "B": "VSS"}, "kick: a few uA out of the gate node while the core is low", **KICK)
     s.dev("nmos", f"MK{c}2", {"D": f"KS{c}", "G": "EN", "S": "VSS", "B": "VSS"}, "kick enable; l=1u: its V_DS is VDD when off, so short would leak at ff", w="0.15u", l="1u")
 # VDD detector, biased by I0 copies of I_REF
-s.dev("pmos", "MV0", {"S": "VDD", "G": "SI", "D": "VN", "B": "VDD"}, "I0: I_REF copy ~0.09 uA", **COPY)
+s.dev("pmos", "MV0", {"S": "VDD", "G": "SI", "D": "VN", "B": "VDD"}, "I0: I_REF copy ~0.09 uA (m=2 on the two-unit SI diode)", **COPY, m=SI_M)
 s.dev("nmos", "MV1", {"D": "VN", "G": "VN", "S": "VSS", "B": "VSS"}, "diode: NMOS bias of the detector", w="0.3u", l="4u")
 s.dev("nmos", "MVR", {"D": "VN", "G": "ENB", "S": "VSS", "B": "VSS"}, "EN low: VN to VSS", w="0.15u", l="0.13u")
 s.dev("pmos", "MD1", {"S": "VDD", "G": "A", "D": "A", "B": "VDD"}, "diode: A = VDD - V_SG at I0", w=MD1W, l=MD1L)
 s.dev("nmos", "MS", {"D": "A", "G": "VN", "S": "VSS", "B": "VSS"}, "sink I0 (mirror of MV1)", w="0.3u", l="4u")
 s.dev("nmos", "MX", {"D": "B", "G": "A", "S": "VSS", "B": "VSS"}, "comparator: sinks 2 I0 at V_GS when VDD ~1.05 V", w=MXW, l=MXL)
-s.dev("pmos", "MY1", {"S": "VDD", "G": "SI", "D": "B", "B": "VDD"}, "pull-up I0", **COPY)
-s.dev("pmos", "MY2", {"S": "VDD", "G": "SI", "D": "YH", "B": "VDD"}, "pull-up ~I0/3, hysteresis", w="0.15u", l=MY2L)
+s.dev("pmos", "MY1", {"S": "VDD", "G": "SI", "D": "B", "B": "VDD"}, "pull-up I0 (m=2, as MV0)", **COPY, m=SI_M)
+s.dev("pmos", "MY2", {"S": "VDD", "G": "SI", "D": "YH", "B": "VDD"}, "pull-up ~I0/3, hysteresis (m=2, as MV0)", w="0.15u", l=MY2L, m=SI_M)
 s.dev("pmos", "MYS", {"S": "YH", "G": "VOK", "D": "B", "B": "VDD"}, "out once VOK is high", w="0.15u", l="0.13u")
 s.dev("pmos", "MVA", {"S": "VDD", "G": "B", "D": "VOK", "B": "VDD"}, "inverter: VOK high = VDD ok", w="0.15u", l="1u")
 s.dev("nmos", "MVB", {"D": "VOK", "G": "B", "S": "VSS", "B": "VSS"}, "", w="0.15u", l="1u")
