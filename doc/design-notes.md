@@ -146,6 +146,16 @@ commit named in signoff/pending.
   (`alter`) then need a few Newton steps each: 1.7 s for that temperature, 6 to 8 s of CPU a corner
   for the whole bench. The operating points agree within 4 uV with those solved from zero (V_REF
   and V_R at typ, 85 C, from a -20 C nodeset).
+- **A device name that ngspice does not know reads as zeros.** In the headroom bench a `.save` of
+  `@n...[vds]` for a misspelt device gave a vector of zeros and no message, so the block's worst
+  margin read 0.0 mV as if measured. Fix: the bench also reads every saved device parameter with
+  `let` after the sweep, which fails ("RHS ... invalid") for a name that does not exist and voids
+  the run.
+- **Headroom bench cost.** Each fresh operating point of the whole circuit costs about 1000 Newton
+  iterations (1.1 s of CPU; gmin stepping every time), a continuation step about 15: one fresh point
+  per code pair and temperature cost 31 s a corner. Fix: the nine code pairs lie on one path of a
+  swept variable (each step changes one group of pins through the pins' 1 kohm) and temperature is
+  the outer variable of the same DC sweep: 4.7 to 5.6 s of CPU a corner.
 
 ## ring_core
 
@@ -281,6 +291,12 @@ commit named in signoff/pending.
   and 31, slow and fast, `--quick --tables 0,31`). SL_STEP_MIN 0.0028 -> 0.0027: the smallest step
   measured 48.2 ppm/K at slow TR 31 (SL 6 -> 7).
 
+- **I_PTAT follows the supply by 0.97 %** from 1.14 to 1.26 V at 27 C (headroom bench, every
+  corner, 0.96 to 0.99 %), against D6's aim of 0.2 % (the stretch row sup_ptat). The mirror M1/M2
+  has no cascode (D6's one V_BE plus one V_DS,sat), so M1's V_DS and Q8's collector follow VDD while
+  M2's and Q1's do not. Not mended here: a longer mirror moves I_PTAT's copies and so V_REF, which
+  is centred to put V_R at 0.95 V; the cause has not been split between M1 and Q8.
+
 ## opamp
 
 - **Offset.** σ(V_os) was 1.26 mV with loads 2/8 µm and a pair of 8/4 µm: the load mismatch
@@ -363,6 +379,33 @@ commit named in signoff/pending.
   voltage injection at X would read 92° where the double injection gives 58° (typ, 27 C, TR 0):
   the pass gate's Miller-multiplied capacitance is no high impedance.
 
+- **Bias devices out of saturation at 1.14 V (headroom bench, start-up issue part 1).** With
+  iref's real I_F (4.3 to 7.0 µA over TR 0..31) at 1.14 V, -20 and 85 C: MNBC 71 mV in triode at
+  slow, 85 C, TR 31 (VCN 0.77 V: the weak VCN diode rises with T; PB 0.48 V), MPT 21 mV in triode at
+  fast, 85 C, TR 31 (its V_SD is V_SG,pass, 0.25 V, against the V_DS,sat of a 2u/2u at 3.4 µA,
+  0.28 V), MNS 41 mV at fast, -20 C, TR 0, MNB 51 mV. Cause: bias devices of W/L 0.5 to 1 in strong
+  inversion, V_DS,sat up to 0.28 V hot; fvf_dc runs an ideal 5 µA at the corner's temperature only.
+  Fix: MPD and MPT 10u/2u (PB higher, MPT's V_DS,sat lower), MPV 15u/3u (MPD's ratio), MNBC 5u/8u,
+  MNC 2.5u/4u (D higher for MNS): every bias device keeps at least 68 mV at all five corners
+  (headroom bench). The higher PB turned the start switch MNSK (0.3u/0.5u) on into VCN: line 0.33 ->
+  1.32 mV at fast (fvf_dc). MNSK 0.15u/10u: 0.40 mV; weaker ones start the bias later (V_R at half
+  its value 463 ns after a bias step with 0.3u/0.5u, 527 ns with 0.15u/10u, 601 ns with 0.15u/20u;
+  slow, a step version of fvf_tran); with 0.15u/20u the whole circuit's clock-ready at slow came
+  0.34 µs later (with iref's slower start, iref entry). Side effects (fvf_dc): V_R +1.3 mV at typ
+  (0.9435 -> 0.9448 V; D higher, so MF's V_SD lower), line 0.176 -> 0.212 mV at typ, off current at
+  fast 0.082 -> 0.100 µA; phase margin at no load 58.2 -> 57.1° typ, 60.8 -> 59.8° slow, 56.4 ->
+  55.4° fast (stab bench; at least 45). Measured and not taken: MPV 30u/6u (VCN fell with its
+  current at the longer L: fvf_dc's worst margin -4 mV typ, -9 mV slow), a wider VCN diode MNV 1u/6u
+  (MNS 19 mV in triode), NMOS units 8u/4u (V_R up to +5 mV).
+- **The pass device cannot hold 50 mV at 1.14 V (open).** MP -25 mV at slow, 85 C, TR 31 (28 mV at
+  -20 C), 22 mV typ, 40 mV sf, 6 mV fs, all at 85 C and TR 31; 69 mV at fast (headroom bench). Its
+  V_SD is VDD - V_R, and V_R = V_REF + V_SG,F rises with the PMOS corner and with I_F: 1.014 to
+  1.032 V at slow, TR 31 (0.967 at TR 0; the follower is in strong inversion as the replica of the
+  starving PMOS). A weak-inversion V_DS,sat does not fall under about 4 kT/q in the kit's PSP: 94 mV
+  at -20 C, 129 mV at 85 C for 160u/0.5u, 125 mV for 640u/0.5u at the same 15 µA. Fifty mV at slow,
+  85 C needs V_R at most 0.96 V there, against 0.95 V at typ: a change of principle (a lower rail,
+  or a follower and starving PMOS in weaker inversion), not sizes. On signoff/pending (hr_fvf).
+
 ## lvl_shift
 
 - **Edges too fast for the simulator** (the timestep entry under "Benches and measurement"). Fix:
@@ -409,6 +452,34 @@ commit named in signoff/pending.
   under iref_stab's 61.2 / 70.0 / 55.5°, whose voltage injection at the M5 gates read 2.4° high
   (typ, 85 C, TR 31: 57.5 against 55.1°). Met (at least 45°); no change.
 
+- **The M2/MC2 branch and the cascode bias did not fit 1.14 V hot (headroom bench, start-up issue
+  part 1).** MC2 53 mV in triode at slow, 85 C, TR 31 (31 to 48 mV in triode at the other corners),
+  MCBT 29 to 31 mV at fs and slow there, M2 38 mV at fs, -20 C, TR 0. Cause: the branch stacks
+  V_SG(P2) + V_DS,sat(MC2) + V_DS,sat(M2) + V(R1); at slow, 85 C, TR 31 SI was 0.472 V against
+  0.468 V needed, so no VB could hold both M2 cold and MC2 hot (the window for M2D was 4 mV wide at
+  slow, 1 mV at fs). Fix: P1 and P2 two units each (m=2): P2's V_SG falls and SI rises 60 to 95 mV;
+  every copy on SI doubled with them so that its current stays (P3, PB, MSK here; MSI, MV0, MY1, MY2
+  in the startup cell); MB 0.35u and MC2 32u/1u (two fingers): lower overdrives, a flatter M2D; PCB
+  19u (VCP higher for MCBT) with the output cascodes 32u/1u and 16u/1u in two fingers (PIN, PIF,
+  PIOA keep their margin under it). Worst margins after, every corner: M2 63, MC2 71, MCBT 62, P4 69,
+  PIN 75 mV (headroom bench). The wider MC2's gate on VB slowed the core's start (iref up at 0.41 /
+  0.43 µs typ / slow, startup_tb, against 0.31 / 0.32; the whole circuit's clock-ready at slow 2.42
+  -> 2.77 µs with fvf_reg's weak start switch); PB twice (m=4) into two MB diodes brings it back
+  (0.34 / 0.34 µs; clock-ready 2.44 µs at slow, startup bench). Side effects: I_N +1.1 % and its TC
+  -16 ppm/K at TR 16, typ, which M6 2.80u -> 2.83u brings back (-234.4 ppm/K, iref_dc); I_N's line
+  0.160 -> 0.125 % (typ) and 0.160 -> 0.129 % (slow, iref_dc); CTAT loop phase margin 55.1 -> 56.1°
+  typ, 53.2 -> 54.2° fast (stab bench); MC2's off leak (SI at VDD through MC2 and M2) 64 -> 246 nA
+  at fast, 85 C, 1.26 V, so the power-down current at fast 0.376 -> 0.585 µA (pd bench; row 1 µA,
+  over the architecture's 0.2 µA line for the references). Measured and not taken: a 32u single
+  finger (PCIN): its V_SG rose in the kit's model, PIN -2 mV; MCBT 8u/0.5u: MCBT -12 mV; MC2 24u/2u
+  or 16u/2u (less leak, 184 / 131 nA, but 59 / 54 mV of M2 margin); MC2 at L 0.5u (a poorer trade).
+- **M6 cannot hold 50 mV hot (open).** M6 0.2 mV at fast, 85 C, TR 0; 10 fs, 25 typ, 41 sf, 51 slow
+  (headroom bench). Its drain is YB = V_GS(MQ3), the weak-inversion CTAT voltage, 0.145 V at fast,
+  85 C, against a V_DS,sat of 0.14 to 0.15 V: M6 runs at M1's current density, which the TC ratio
+  fixes (M1 and M2 twice as wide gave M6 -6 mV). A higher YB needs a narrower MQ3 with R2 and M6
+  retuned for the TC (MQ3 4u/4u moved I_N +770 ppm/K at K = 2): a retune of the compensation, not
+  done here. On signoff/pending (hr_iref).
+
 ## startup
 
 - **The sense is fooled by its own kick.** Pulling SP or SI down turns the sense PMOS on, and the
@@ -423,6 +494,11 @@ commit named in signoff/pending.
   node through the edge.
 - **VDD detector spread.** Two thresholds in series: UP rises at 0.987 V typ, 1.121 V slow, 0.841 V
   fast (startup_dc). Open: the slow point has 19 mV of margin below 1.14 V.
+- **SI copies doubled with iref's SI diode.** iref's P2 is two units (iref entry), so MSI, MV0, MY1
+  and MY2 are two devices each (m=2) and carry the currents they did. Against one-unit copies of the
+  same size the thresholds move a little because the copies sit at half the current density
+  (startup_dc with its SI stand-in doubled): iref's sense threshold 0.615 -> 0.611 µA (typ), VDD
+  detector up at 0.983 V typ (was 0.987), 1.104 V slow (1.121), 0.859 V fast (0.841).
 - **V_GS CTAT with a loop gain of K = 2.** I(MQ3) came out at +7500 ppm/K and bent f(T): b -4.19
   at slow, -2.91 at sf, sf drift 1.08 % (trim --quick); the loop had only 13 dB and M5's V_DS
   followed VDD (0.80 % of I_N over 1.14-1.26 V, iref_dc). Fix: K = I(P4)/I(M5D) = 4 with
