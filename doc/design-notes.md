@@ -157,6 +157,23 @@ commit named in signoff/pending.
   swept variable (each step changes one group of pins through the pins' 1 kohm) and temperature is
   the outer variable of the same DC sweep: 4.7 to 5.6 s of CPU a corner.
 
+- **A counter in d_cosim starts unknown.** A supply bench that starts the whole circuit from its
+  operating point with EN already high never gives the counter a clear edge, so its flops would
+  stay X. Fix: the brown-out and plateau benches start from EN low (EN rises at 10 ns, as in the
+  startup bench); only the 10 us ramp has EN tied high from 0 V, where EN's own rise with VDD clears
+  the counter.
+- **Quasi-static plateaus shorter than the count.** The plateaus last 0.6 us, the count 1.7 us, so
+  RDY would rise only two plateaus after UP and "RDY low" would pass a detector that trips too
+  early. Fix: the plateau check applies wherever UP or RDY is high (on a ramp slow enough to be
+  static, RDY follows UP at the same supply).
+- **The brown-out's reference period.** With the dip at 2.6 us, slow had only two gated periods
+  before it (RDY at 2.42 us) and the bench stopped. Fix: the dip at 2.9 us, the reference the
+  gated periods of the 0.4 us before it.
+- **Dynamic supply push on a ramp.** On the 10 us ramp at fast, the periods after RDY are 0.8 %
+  short while VDD still rises from 1.22 to 1.26 V: V_R stands 4 mV above its settled value during
+  the ramp (supply bench `ramp`, fast, commit 545d6fb: ramp_err_pct 0.834 against the row's 1 %).
+  Settled at 1.26 V the error falls under 0.01 %. Not mended: within the row.
+
 ## ring_core
 
 - **First cut slow.** Load caps of 2.5 µm × 2 µm per gate gave 18.40 MHz on ideal 5 µA bias
