@@ -1,15 +1,22 @@
 startup_dc: sense thresholds and the VDD detector of the start-up cell, cores stood in by ideal currents
-* SP and SI are each a unit PMOS diode (w=2u l=2u) fed by a current source, like the cores' mirror gates.
+* SP and SI are each a unit PMOS diode (w=2u l=2u) fed by a current source, like the cores' mirror gates;
+* V_REF is an ideal 0.3577 V (ptat_gen's V_REF at typ, 27 C, 1.2 V). The detector's own bias (tail,
+* guard, second stage) comes from SI as in the whole circuit.
 * i_thr_p_ua / i_thr_i_ua: core current at which DSx crosses VDD/2 (the kick stops, UPx rises);
-* vok_rise_vdd_v / vok_fall_vdd_v: VDD detector threshold (VOK at VDD/2) up and down, cores at 2.5 uA.
+* vok_rise_vdd_v / vok_fall_vdd_v: VDD detector threshold (VOK at VDD/2) up and down, cores at 2.5 uA
+* (a DC sweep: the static trip points, with V_REF held, so they differ from the whole references'
+* by V_REF's own line);
+* guard_vdd_v: VDD where the guard (GL) releases on the way up; idd_cell_op_ua: the cell's current at
+* the corner's supply, with the parts i_div_ua (divider), i_tail_ua (comparator tail).
 .options method=gear reltol=1e-4 rshunt=1e12
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
+VVR VREF 0 0.3577
 XPP SP SP VDD VDD sg13_lv_pmos w=2u l=2u
 XPI SI SI VDD VDD sg13_lv_pmos w=2u l=2u
 ISP SP 0 2.5u
 ISI SI 0 2.5u
-XS VDD 0 EN SP SI UP startup
+XS VDD 0 EN SP SI VREF UP startup
 .control
 dc ISP 0 3u 0.01u
 let th = v(vdd)/2
@@ -23,26 +30,24 @@ meas dc ii when v(xs.dsi)=th rise=1
 let b = ii*1e6
 echo "i_thr_i_ua = $&b"
 alter ISI 2.5u
-dc VDD 0.6 1.3 0.002
+dc VDD 0.6 1.3 0.001
 let th = v(vdd)/2
 meas dc vr when v(xs.vok)=th rise=1
+meas dc vg when v(xs.gl)=th rise=1
 echo "vok_rise_vdd_v = $&vr"
-dc VDD 1.3 0.6 -0.002
+echo "guard_vdd_v = $&vg"
+dc VDD 1.3 0.6 -0.001
 let th = v(vdd)/2
 meas dc vf when v(xs.vok)=th fall=1
 echo "vok_fall_vdd_v = $&vf"
 op
 let c = (-i(vdd) - 5e-6)*1e6
 echo "idd_cell_op_ua = $&c"
+let id = @n.xs.xmde.nsg13_lv_nmos[ids]*1e6
+let it = abs(@n.xs.xmct.nsg13_lv_pmos[ids])*1e6
 let il = @n.xs.xmlp.nsg13_lv_nmos[ids]*1e6
-let i0 = @n.xs.xmv1.nsg13_lv_nmos[ids]*1e6
-let ia = @n.xs.xms.nsg13_lv_nmos[ids]*1e6
-let ix = @n.xs.xmx.nsg13_lv_nmos[ids]*1e6
-let va = v(xs.a)
+echo "i_div_ua = $&id"
+echo "i_tail_ua = $&it"
 echo "i_load_ua = $&il"
-echo "i_0_ua = $&i0"
-echo "i_a_ua = $&ia"
-echo "i_x_ua = $&ix"
-echo "v_a_v = $&va"
 .endc
 .end
