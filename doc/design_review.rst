@@ -75,16 +75,21 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - major
      - A supply ramp with EN high leaves the counter uncleared and the kick too early.
      - Level-sensitive start-up per core; UP; counter cleared on !(en & up).
-     - ``logic`` bench (clear from all-ones while up is low; 50 ns EN-low pulse); ``ramp`` bench
-       owed by the start-up issue, part 3.
+     - ``logic`` bench (clear from all-ones while up is low; 50 ns EN-low pulse); ``detector``
+       bench: a 1 ms ramp 0 -> 1.2 V of the references and the start-up cell at -20, 27 and 85 C,
+       every corner (UP's supply, V_REF, I_N and V_R in band at the end: row ``ramp_in_band``); the
+       whole-circuit ``ramp`` bench (10 us and 1 ms, counter from a random state) owed by the
+       start-up issue, part 3.
    * - D9
      - major
      - A core resting at zero can look alive.
      - A sense per core; every whole-circuit run checks V_REF, V_R and V_BN in band and refuses
        an operating point that fell back to a transient one; measurement refuses flat, dying and
        out-of-band waveforms.
-     - ``trim``, ``startup`` post script; tests/test_measure.py; forced rest-state starts owed by
-       the start-up issue, part 3.
+     - ``trim``, ``startup`` post script; tests/test_measure.py; ``rest`` bench at every corner:
+       the PTAT core, iref, fvf_reg's bias pair and all three held at zero by .ic and released,
+       each within 1 % by 2.5 us (0.19 to 1.71 us; row ``rest_failures``); the fault
+       ``iref_no_start`` (iref without its own start path: 3.8 us at typ) must fail that row.
    * - D10
      - major
      - Trim runs measured a start-up transient.
@@ -127,8 +132,14 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - major
      - The VDD detector tracks MOS thresholds, so UP can rise while the rail is out of
        regulation.
-     - Owed: the start-up issue, part 1 (a divider of VDD against the zero-TC V_REF).
-     - Quasi-static ramp bench, owed by the start-up issue, part 3.
+     - A divider of VDD (rppd, open while EN is low) against ptat_gen's V_REF, with a PTAT offset
+       that follows the regulation supply's temperature slope, a V_BE guard below 1 V and 28 mV of
+       hysteresis: UP rises at 1.075 to 1.109 V over the corners and -20..85 C. Open: EN rising
+       while VDD is below the trip gives a false UP for about 2 us (on ``signoff/pending``).
+     - ``detector`` bench at every corner, -20/27/85 C, slow sweep: rows ``detector_rise`` (at most
+       1.11 V; worst 1.1094 V, slow, 85 C) and ``detector_regulation`` (the rise above the supply
+       where V_R and I_N are within 0.2 % of their 1.2 V values; worst 1.2 mV, slow, 85 C); the
+       whole-circuit quasi-static plateaus owed by the start-up issue, part 3.
    * - R1
      - binding
      - Trimming only R1 cannot keep the TC once I_REF is a summed current.

@@ -382,7 +382,84 @@ commit named in signoff/pending.
   sense node, which blocked the kick. Fix: a weak ENB pull-down so the reset device holds the sense
   node through the edge.
 - **VDD detector spread.** Two thresholds in series: UP rises at 0.987 V typ, 1.121 V slow, 0.841 V
-  fast (startup_dc). Open: the slow point has 19 mV of margin below 1.14 V.
+  fast (startup_dc). Open: the slow point has 19 mV of margin below 1.14 V. Superseded by the
+  divider detector below (design review D15).
+
+The VDD detector against V_REF (the start-up issue, part 1; design review D15). A divider of VDD
+(rppd, 4.8 MOhm, opened by MDE when EN is low) against ptat_gen's V_REF in a PMOS pair biased by an
+SI copy, a second stage, a V_BE guard, hysteresis by a shorted divider segment. Figures from the
+detector bench (references and start-up cell alone, slow sweep, -20/27/85 C) unless named.
+
+- **A 0.2 % regulation window is iref's line, not a knee.** The supply from which V_R and I_N stay
+  within 0.2 % of their 1.2 V values is 1.065 to 1.078 V at -20 C and 1.093 to 1.108 V at 85 C over
+  the corners: I_N moves 1.6 to 2 %/V there (iref's ordinary line), while the rail leaves regulation
+  only near 1.0 V (slow: V_R -0.4 % at 1.000 V, -2.7 % at 0.975 V) and I_N bends below about 1.0 V.
+  With the rise held at 1.11 V the window at slow, 85 C is 1.1082 to 1.11 V. Met, with 1.2 mV and
+  0.6 mV of margin there (rise 1.1094 V); every other corner and temperature keeps 2.7 mV or more
+  on the low side. Any mismatch of the pair or the divider takes this margin; a criterion at the knee
+  (0.5 %: 0.95 to 1.05 V) or at the values at 1.14 V would leave tens of mV.
+- **A plain ratio of V_REF follows V_REF's +0.19 mV/K.** The trip rose 0.57 mV/K (60 mV over -20..85
+  C) against about 0.3 mV/K for the window above: held under 1.11 V at 85 C it fell 10 to 30 mV under
+  the window at -20 C. Fix: a PTAT offset n V_T ln M from an M:1 NMOS mirror under the pair; the
+  trip V_REF - n V_T ln M over the ratio then rises 0.26 to 0.28 mV/K. M tried: 3.5 (0.17 mV/K, too
+  flat), 2.5 (0.30), 2.67 (0.27 with the body on CS), 3 (kept, with the body on VDD).
+- **The comparator said ok at low supplies.** Below V_BE + V_DS,sat (0.54 V at fast 85 C to 0.74 V
+  at -20 C) ptat_gen's V_REF collapses (0.13 V at 0.6 V, typ) and the divider stands above it, while
+  the cores' senses read up (their mirror gates are pulled low in that state): UP rose at 0.55 V
+  (typ, 27 C) on a 1 ms ramp. A guard with an npn on a divider tap clamped the tap at V_BE. Fix: a
+  separate guard, VDD > V_BE(20 nA) + V_SG (QG, QG2, MGD), which releases at 0.62 V (fast, 85 C) to
+  1.00 V (slow, -20 C) on the 1 ms ramp, 69 mV or more above the collapse and 80 mV or more under the
+  trip; MGD 2u/0.5u left 28 mV at fast, 85 C, so 1u/0.5u. The guard first only blocked the second
+  stage's pull-down (MC7): at fast and fs, 85 C, CX floated low from power-up and UP was high from
+  0.35 to 0.55 V on the 1 ms ramp; MGX now holds CX high while GL is low.
+- **The first stage's output could not reach an inverter.** CO stays under the pair's source (about
+  0.6 V), so the inverter's threshold (VDD/2) set the trip. Fix: a second stage, and since the first
+  stage's gain near the trip is only 40 to 50 (its mirror near triode), its threshold moved the trip
+  5 mV per factor of 13 in size: the second stage is one unit of the mirror diode at 1/6 of I1 (MNL,
+  MPL, MC6), so CX falls where CO = CA, the pair's balance.
+- **A large second-stage gate slowed the comparator.** With 24 um^2 on CO the 1 ms ramp read 45 mV of
+  hysteresis (28 mV static). Fix: 0.15u/8u units. The comparator (60 nA tail) still lags a 1 ms ramp
+  by about 3 mV, so the bench reads the trip points on a 0.25 mV/us sweep (0.5 mV lag).
+- **The detector's edge disturbed iref.** With the second stage's load biased from SI, its triode
+  channel coupled CX's 1 V swing into iref's mirror gate: I_N dipped 0.03 % at each trip, enough to
+  move the 0.2 % regulation supply onto the trip itself. Fix: the load mirrors one unit of the first
+  stage's diode (MNL into MPL): I_N smooth through the trip within 0.001 %.
+- **Leakage at ff, 85 C shifted the trip up to 8 mV.** The CO reset (an NMOS to VSS) leaked 1.5 nA
+  against 28 nA in the pair's branch, and the mirror's 0.5u/2u units ran at V_GS = 0.07 V. Fix: the
+  reset's source on CA (at the trip CO = CA: no leakage), mirror units 0.15u/8u (V_GS 0.10 V).
+- **The pair's well on CS delayed UP by 2.4 us.** The divider's EN edge (DIV from VDD down) coupled
+  through the pair's gates and the well on CS, pulling CS, CA and CO under ground; the 60 nA tail took
+  2 us to recover (startup_tb, typ: UP 2.42 us after both cores). Fix: the pair's body on VDD. Then
+  the comparator still waited for the tail to charge CS (UP 0.65 us after the cores, t_ready at slow
+  2.78 us, startup bench): CS and, through MC2, CO now sit at VDD while EN is low (MCS), with MC8
+  breaking the path from MCE through the second stage: UP 0.30 to 0.32 us after the cores as
+  before the redesign (startup_tb typ, slow, fast). That precharge drew 0.34 uA through MC1 in the
+  2 us that the open divider takes to reach VDD after EN falls (pd bench at fast: 1.007 uA); MDU now
+  takes DIV to VDD at once: ipd 0.403 uA at fast (0.376 before the redesign).
+- **Bench traps.** Gear stopped with "timestep too small" (naming the guard's npn) at a detector edge
+  at typ, -20 C; trap gives the same trip points within 0.5 mV and is the bench's first method. The
+  current of iref's IN read through a 0 V source rang +-1.8 % under trap (the mirror's decoupling gate
+  charges through it): I_N is read as the stand-in diode's channel current. The operating point with
+  all three cores held (rest bench) fell back to a transient one at slow, -20 C without rshunt.
+- **EN rising below the trip gives a false UP (open).** With EN low the divider is open at the
+  bottom, so at EN high DIV starts at VDD (the ok side) and takes about 2 us to settle (distributed
+  RC of 4.8 MOhm of rppd, 0.9 pF): with VDD held at 1.0 V at typ, UP is high from 0.89 to 3.41 us
+  after EN rises (a startup_tb copy at 1.0 V), long enough for RDY. A supply ramp with EN tied high
+  is not affected (the divider is then always closed). Tried: the divider opened at the top (DIV
+  starts at 0, the safe side): UP 1.9 / 2.7 us late at typ / slow; with a MOS capacitor across RDT to
+  speed DIV up: its jump spread 81 to 98 % of the final DIV over the corners (an inversion-mode cap
+  follows the MOS corner) and UP was still 2.5 us late at slow; an accumulation-mode cap spread 43 to
+  53 % for the same area. Left for the start-up issue's remaining part (on signoff/pending).
+- **Current when done.** 0.78 uA at typ, 0.93 uA at fast, 85 C, 1.26 V (startup_tb), 0.99 uA at
+  fast, -20 C, 1.2 V (detector bench): senses 0.2 uA each, divider 0.25 uA, tail 0.06 uA, guard
+  0.04 uA, second stage 0.02 uA, against the architecture's 1 uA. The divider is 9.3 mm of 0.5 um
+  rppd, about 8,000 um^2 with its spacing (an estimate; not drawn).
+- **Rest states and start-up after the change.** Each core held at zero by .ic and released (rest
+  bench) starts within 1 % in 0.19 to 0.22 us (PTAT core, fvf_reg's bias pair) and 1.37 to 1.71 us
+  (iref, all three) at the five corners. Without iref's own start path (the fault
+  tests/faults/iref_no_start.patch) iref takes 3.8 us at typ. Whole circuit (startup bench): t_ready
+  2.437 us at slow, 2.159 us at fast (2.422 and 2.136 on the CI run of f2bb7e2); ipd 0.403 uA at
+  fast (pd bench; 0.376 before).
 - **V_GS CTAT with a loop gain of K = 2.** I(MQ3) came out at +7500 ppm/K and bent f(T): b -4.19
   at slow, -2.91 at sf, sf drift 1.08 % (trim --quick); the loop had only 13 dB and M5's V_DS
   followed VDD (0.80 % of I_N over 1.14-1.26 V, iref_dc). Fix: K = I(P4)/I(M5D) = 4 with
