@@ -149,8 +149,11 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
        while VDD is below the trip gives a false UP for about 2 us (on ``signoff/pending``).
      - ``detector`` bench at every corner, -20/27/85 C, slow sweep: rows ``detector_rise`` (at most
        1.11 V; worst 1.1094 V, slow, 85 C) and ``detector_regulation`` (the rise above the supply
-       where V_R and I_N are within 0.2 % of their 1.2 V values; worst 1.2 mV, slow, 85 C); the
-       whole-circuit quasi-static plateaus owed by the start-up issue, part 3.
+       where V_R and I_N are within 0.2 % of their 1.2 V values; worst 1.2 mV, slow, 85 C, before
+       the merge with iref's headroom change; 14.7 mV slow and 2.7 mV fast on commit bc02ed2);
+       ``plateaus`` bench (the whole circuit with the counter at 0.80 to 1.14 V in 50 mV steps, typ,
+       slow and fast: row ``plateaus``, no plateau with UP or RDY high and f more than 1 % from its
+       1.2 V value).
    * - R1
      - binding
      - Trimming only R1 cannot keep the TC once I_REF is a summed current.
