@@ -11,7 +11,7 @@ for k, n in [("io", "VDD"), ("io", "VSS"), ("in", "EN"), ("in", "TR0"), ("in", "
 T = s.text
 T("iref: self-biased reference, I = a*I_PTAT + V_GS(MQ3)/R2 (first-order compensated: I_N about -235 ppm/K at TR 16, iref_dc typ).")
 T("PTAT: NMOS Widlar pair M1 (1x) / M2 (8x), R1 at M2 source, unit PMOS mirror P1/P2 (w=4u l=4u, 2.5 uA): I_PTAT = n V_T ln 8 / R1.")
-T("CTAT: weak-inversion NMOS MQ3 (drain Z fed by P3) with loop Z -> M5 -> P5 (SC) -> P4 -> YB -> MQ3 puts V_GS(MQ3) ~0.2 V on R2. Z: diode M5D takes I(P3) - I(MQ3), M5 copies it.")
+T("CTAT: weak-inversion NMOS MQ3 (drain Z fed by P3) with loop Z -> M5 -> P5 (SC) -> P4 -> YB -> MQ3 puts V_GS(MQ3) ~0.25 V on R2. Z: diode M5D takes I(P3) - I(MQ3), M5 copies it.")
 T("Why a MOS V_GS, not a V_BE: the ring is partly switch-limited, so at constant current it runs -12 % at ss and +10 % at ff (ring bench).")
 T("V_GS(MQ3) moves about +-30 mV with the NMOS corner, so I_N rises 12.6 % at ss and falls 12.2 % at ff: untrimmed f, ss..ff, 1.04 (it was 1.27 with a V_BE).")
 T("Loop ratio K = I(P4)/I(M5D) = 4 keeps I(MQ3) = I(P3) - I(P4)/4 close to PTAT, so V_GS(MQ3) stays nearly straight in T (K = 2: b of I_N -1.2, K = 4: +0.7 ppm/K^2).")
@@ -37,8 +37,8 @@ s.dev("nmos", "M2", {"D": "M2D", "G": "Y", "S": "R1T", "B": "VSS"}, "Widlar 8x (
 # CTAT loop
 s.dev("pmos", "P3", {"S": "VDD", "G": "SI", "D": "P3D", "B": "VDD"}, "half of P1: 2 x 2u/4u (m=2, with P1), I(P3) ~1.27 uA = I(MQ3) ~0.9 uA + I(M5D) ~0.36 uA", w="2u", l="4u", m=2)
 s.dev("pmos", "PC3", {"S": "P3D", "G": "VCP", "D": "Z", "B": "VDD"}, "cascode: high gain at Z; 8u (low V_SG) for P3's margin hot, as PC1 (2u: 28 mV at tt and ff, 85 C, TR 0; 8u: 90 mV)", w="8u", l="0.5u")
-s.dev("nmos", "MQ3", {"D": "Z", "G": "YB", "S": "VSS", "B": "VSS"}, "regulated V_GS, 8u/4u in weak inversion: V_GS 0.205 V, -0.39 mV/K at typ; +0.031 V at ss, -0.030 at ff; 32 um^2 (sigma V_T 0.7 mV). At K = 2, 4u/4u gave +770 ppm/K of I_N, 16u/4u -1000; 12u and wider bent I_N(T) at ff (b -2..-19 ppm/K^2)", w="8u", l="4u")
-s.dev("nmos", "M6", {"D": "YB", "G": "Y", "S": "VSS", "B": "VSS"}, "PTAT share into the sum (~0.5 uA), its ratio to M1 sets the TC of I_N: 2.4u -348, 2.5u -280, 2.55u -245 ppm/K (linear fit over -20..85 C, typ, R2 retuned each, old cascode bias); 2.80u with R2 x1.029 holds the chord at -233 ppm/K, 5.44 uA (TR 16, typ, iref_dc) after the VDD-tracking VCP moved it -210 ppm/K; 2.83u holds -233 after the headroom sizes moved it -16 ppm/K (iref_dc, typ, TR 16); l=4u: 11 um^2. Its V_DS is YB = V_GS(MQ3), 0.15-0.25 V: under 50 mV of margin hot (headroom bench; design notes)", w="2.83u", l="4u")
+s.dev("nmos", "MQ3", {"D": "Z", "G": "YB", "S": "VSS", "B": "VSS"}, "regulated V_GS, 4u/4u in weak inversion: YB = V_GS is M6's V_DS, and 8u/4u left M6 0.2 mV over its V_DS,sat at ff, 85 C, TR 0 (YB 0.146 V); 4u/4u puts YB at 0.202 V there, M6 57 mV (headroom bench), with M6 and R2 retuned for the TC. 16 um^2. At K = 2, 4u/4u gave +770 ppm/K of I_N, 16u/4u -1000; 12u and wider bent I_N(T) at ff (b -2..-19 ppm/K^2)", w="4u", l="4u")
+s.dev("nmos", "M6", {"D": "YB", "G": "Y", "S": "VSS", "B": "VSS"}, "PTAT share into the sum (~0.25 uA), its ratio to M1 sets the TC of I_N (with MQ3 8u/4u: 2.4u -348, 2.5u -280, 2.55u -245 ppm/K, R2 retuned each; 2.83u held -233). With MQ3 4u/4u, whose higher V_GS/R2 is less CTAT: 1.455u with R2 x1.025 holds -234.9 ppm/K at 5.495 uA (TR 16, typ, iref_dc; 1.5u -229, 0.8u -560 at R2 x1). Its V_S is 0, its V_DS is YB = V_GS(MQ3), its V_DS,sat is set by Y (M1's density), not by its width: 57 mV of margin at ff, 85 C, TR 0 (headroom bench); l=4u: 5.8 um^2", w="1.455u", l="4u")
 s.dev("nmos", "M5", {"D": "M5C", "G": "Z", "S": "VSS", "B": "VSS"}, "loop inverter, one unit like M5D, 1u/4u: K = I(P4)/I(M5D) = 1 x 4 = 4, I(MQ3) = I(P3) - I(P4)/4 ~0.9 uA. K = 2 (M5 1/2 of M5D): I(MQ3) a difference at +7500 ppm/K whose log bent I_N (b -1.2..-3.0 ppm/K^2 typ..ss), 13 dB of loop gain; K = 8: 29 dB, PM under 40 deg; units of 2u/8u put ~1 pF on Z (pole near the UGF)", w="1u", l="4u")
 s.dev("nmos", "M5T", {"D": "SC", "G": "Z", "S": "M5C", "B": "VSS"}, "self-cascode top of M5 (64x its W/L: M5 saturated), twin of M5DT: M5 and M5D see the same V_DS. Without it SC (VDD - V_SG) moved M5's V_DS by 120 mV over 1.14-1.26 V, its ratio to M5D by 3 %, YB by 1.5 mV and I_N by 0.8 % (iref_dc, typ); a cascode on VB instead bent I_N(T) (VB rises 1.2 mV/K); a top of 8x W/L left M5 in triode (I_N 0.49 %)", w="8u", l="0.5u")
 s.dev("nmos", "CYB", {"D": "VSS", "G": "YB", "S": "VSS", "B": "VSS"}, "MOS cap on YB (~0.2 V, weakly inverted): dominant pole of the CTAT loop (23 dB): PM 62 deg typ, 57 at ff 85 C, 70 at ss -20 C; 28u/28u: 49-64 deg, 20u/20u: 35-48 deg (istab, a loop-gain deck of this cell)", w="34u", l="34u")
@@ -58,15 +58,15 @@ s.dev("nmos", "MB", {"D": "VB", "G": "VB", "S": "VSS", "B": "VSS"}, "diode at hi
 s.dev("nmos", "MBE", {"D": "VB", "G": "ENB", "S": "VSS", "B": "VSS"}, "EN low: VB to VSS", w="0.15u", l="0.13u")
 # start path (level-sensitive, inside the cell). J says "YB is at its working V_GS": MQK, a copy of MQ3 on YB, feeds the
 # mirror PKD/PKM (1:1) against MJ, a fixed sink of 0.09-0.25 uA while EN is high (a long NMOS on EN), so J rises once
-# I(MQK) > ~0.2 I(MQ3), i.e. YB within ~n V_T ln 5 of its working value (a copy of the same device tracks it). The sink is
+# I(MQK) > ~0.2 of its working value, i.e. YB within ~n V_T ln 5 of it (MQK is twice MQ3 and tracks it). The sink is
 # not a PTAT copy any more: YB is only ~0.2 V, so MQK's off current (YB = 0) is ~1/300 of its on current, and on a supply
 # ramp with EN high a PTAT sink (off with the core) let that leakage float J high, K low, and iref did not start until
 # VDD reached 1.26 V (iref_ramp, typ). K = (SI low) AND (J low): while K is high it pulls VCP and SC low, so all cascodes
 # conduct and P4 charges YB hard. When up, the path draws I(MQK) + I(MJ) + I(MSK) ~1.1 uA; no one-shot, so a later loss of
 # YB restarts it.
-s.dev("nmos", "MQK", {"D": "QKD", "G": "YB", "S": "VSS", "B": "VSS"}, "YB sense: copy of MQ3 (a smaller 1u/4u copy sat below its threshold and held the start path on)", w="8u", l="4u")
+s.dev("nmos", "MQK", {"D": "QKD", "G": "YB", "S": "VSS", "B": "VSS"}, "YB sense: twice MQ3 (8u/4u, the size of the earlier MQ3 copy; a 4u/4u copy of the new MQ3 left the headroom bench without an operating point at slow, and a 1u/4u copy of the 8u/4u MQ3 sat below its threshold and held the start path on)", w="8u", l="4u")
 s.dev("pmos", "PKD", {"S": "VDD", "G": "QKD", "D": "QKD", "B": "VDD"}, "diode of I(MQK)", w="0.5u", l="2u")
-s.dev("pmos", "PKM", {"S": "VDD", "G": "QKD", "D": "J", "B": "VDD"}, "copy of I(MQK) into J, 1:1 with PKD (~0.9 uA when up, 4-8x the sink MJ)", w="0.5u", l="2u")
+s.dev("pmos", "PKM", {"S": "VDD", "G": "QKD", "D": "J", "B": "VDD"}, "copy of I(MQK) into J, 1:1 with PKD (~1.8 uA when up, 7-20x the sink MJ)", w="0.5u", l="2u")
 s.dev("nmos", "MJ", {"D": "J", "G": "EN", "S": "VSS", "B": "VSS"}, "J reference sink, gate on EN: 0.15u/140u gives 0.09-0.25 uA over ss..ff, -20..85 C, 1.14-1.26 V, 3x or more above MQK's off current at ff 85 C and 3x or more below its on current (an earlier PTAT sink at 3x less margin let mismatch samples at -20 C fire the path every 0.8 us)", w="0.15u", l="140u")
 s.dev("nmos", "MJE", {"D": "J", "G": "ENB", "S": "VSS", "B": "VSS"}, "EN low: J to VSS", w="0.15u", l="0.13u")
 s.dev("pmos", "MSK", {"S": "VDD", "G": "SI", "D": "K", "B": "VDD"}, "start sense, 2 x 0.15u/4u (two, as P2 has two units): ~0.1 uA pull-up of K while SI is low (kick, or core up)", w="0.15u", l="4u", m=2)
@@ -92,8 +92,9 @@ for i, n in enumerate(["Y", "Z", "VCP", "YB"]):
 # (leverage d ln f / d ln R 0.846 slow, 0.863 typ, 0.883 fast at TR 16). Lengths: the kit's rppd at typ, 27 C, R = 70 ohm +
 # 256.9 ohm/um at w=1u (140 + 507.8/um at 0.5u, 35 + 129.6/um at 2u, 17.5 + 64.9/um at 4u; wider where l would fall under the
 # kit's 0.5 um), then corrected by a fit of the network's 32 measured resistances (switch R_on included).
-# Rf: 24.51 kohm (R1), 166.6 kohm (R2); R(16) 28.69 / 195.0 kohm; R(0)/R(31) 1.3793. R2 is the first fit scaled by 1.029 (every length):
-# with M6 at 2.80u it holds I_N at TR 16 after the cascode-bias change (iref_dc, typ).
+# Rf: 24.51 kohm (R1), 170.8 kohm (R2); R(16) 28.69 / 199.9 kohm; R(0)/R(31) 1.3793. R2 is the first fit scaled by 1.029 (every length;
+# with M6 at 2.80u it held I_N at TR 16 after the cascode-bias change), then every resistance by 1.025 (lengths corrected for
+# the kit's head resistance, so the network's shape stays) with MQ3 4u/4u and M6 1.455u: I_N 5.495 uA, -234.9 ppm/K (iref_dc, typ).
 # Four switches more than a plain binary chain per resistor (the four A segments).
 def network(tag, top, lens, widths, sw_w, sw_ng):
     def R(n, a, b, key, note=""):
@@ -118,8 +119,8 @@ network("1", "R1T", {"f": 94.814, "d4": 17.096, "A3": 1.054, "A2": 1.101, "A1": 
                      "B3": 8.467, "B2": 4.128, "B1": 1.958, "B0": 0.873},
         {"f": "1u", "d4": "1u", "A3": "1u", "A2": "2u", "A1": "4u", "A0": "4u", "B3": "1u", "B2": "1u", "B1": "1u", "B0": "1u"},
         "40u", 8)
-network("2", "YB", {"f": 326.179, "d4": 59.214, "A3": 4.367, "A2": 2.177, "A1": 1.066, "A0": 1.246,
-                    "B3": 29.897, "B2": 14.961, "B1": 7.488, "B0": 3.746},
+network("2", "YB", {"f": 334.340, "d4": 60.701, "A3": 4.483, "A2": 2.238, "A1": 1.100, "A0": 1.284,
+                    "B3": 30.651, "B2": 15.342, "B1": 7.682, "B0": 3.847},
         {"f": "0.5u", "d4": "0.5u", "A3": "0.5u", "A2": "0.5u", "A1": "0.5u", "A0": "1u",
          "B3": "0.5u", "B2": "0.5u", "B1": "0.5u", "B0": "0.5u"}, "4u", 1)
 s.write(str(Path(__file__).resolve().parents[2] / "xschem" / "iref.sch"))
