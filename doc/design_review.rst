@@ -65,11 +65,12 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - ``headroom`` bench at every corner (the whole circuit at DC, 1.14 V, -20 and 85 C, TR 0/16/31
        x SL 0/3/7), rows hr_ptat_gen, hr_opamp, hr_iref, hr_fvf (at least 50 mV) and the stretch rows
        sup_iref, sup_ptat (D6's I(1.14 V)/I(1.26 V) - 1, aim 0.2 %). Met: ptat_gen (190.7 mV or more)
-       and opamp (75.7 mV or more) at every corner, iref at slow (51.3 mV). Open (signoff/pending):
-       iref's M6 (0.2 mV at fast, 85 C: its V_DS is the CTAT V_GS of MQ3) and fvf_reg's pass device
-       (-25.4 mV at slow, 85 C, TR 31: V_R 1.03 V leaves 110 mV at 1.14 V); every other device keeps
-       62 mV or more. sup_iref 0.18 to 0.22 %, sup_ptat 0.96 to 0.99 %. Headroom bench on commit
-       acc6850; the causes and fixes are in the design notes.
+       and opamp (76.1 mV or more) at every corner, iref at every corner (57.4 mV or more, M6 at fast,
+       85 C, after MQ3 4u/4u raised YB, its V_DS). Open (signoff/pending): fvf_reg's pass device
+       (-24.1 mV at slow, 85 C, TR 31: V_R 1.03 V leaves 107 mV at 1.14 V; three attempts recorded);
+       every other device keeps 57 mV or more (M6 at fast; MQ3 59 mV there). sup_iref 0.17 to
+       0.20 %, sup_ptat 0.96 to 0.99 %. Headroom bench on commit 7372869; the causes
+       and fixes are in the design notes.
    * - D7
      - binding
      - Supply pushing was under-counted; a plain follower cannot meet the 0.8 % row.

@@ -405,6 +405,25 @@ commit named in signoff/pending.
   at -20 C, 129 mV at 85 C for 160u/0.5u, 125 mV for 640u/0.5u at the same 15 µA. Fifty mV at slow,
   85 C needs V_R at most 0.96 V there, against 0.95 V at typ: a change of principle (a lower rail,
   or a follower and starving PMOS in weaker inversion), not sizes. On signoff/pending (hr_fvf).
+  Attempt 2: MP's L shortened: 160u/0.5u -> 160u/0.3u (32 fingers), MP -24.1 -> -24.0 mV at slow, 85
+  C, TR 31, V_R unchanged (headroom bench); at 160u/0.25u the bench found no operating point at
+  slow. A PMOS alone at slow, 85 C, 17.5 uA gives V_DS,sat 130.6 mV at 160u/0.5u, 135.1 at
+  80u/0.25u, 142.9 at 41.6u/0.13u (the same W/L: the short channel raises it), 127.0 at 320u/0.5u,
+  128.8 at 320u/1u, 125.1 at 640u/0.5u (a scratch DC sweep): neither length nor width buys more than
+  ~5 mV. Reverted. Attempt 3: the follower MF four times as wide, 2u/1u -> 8u/1u (weaker inversion),
+  V_REF left as it is: V_R 0.9448 -> 0.8192 V at typ, 27 C (fvf_dc, 5 uA), so V_REF would have to
+  rise 126 mV to keep 0.95 V; at slow, 85 C V_R 0.8352 / 0.8531 / 0.8718 V at TR 0 / 16 / 31 (a TR
+  spread of 37 mV against 63) and at -20 C 0.8601 / 0.8731 / 0.8868 (headroom bench; at typ its band
+  check stopped the run at 85 C, TR 0, V_R 0.788 V). Recentred by the 126 mV, slow, 85 C, TR 31
+  would sit at about 0.998 V: MP about +12 mV, still under 50, because most of V_R's rise at slow is
+  the PMOS threshold, which a weaker follower keeps. And V_SG,F's slope moved by about -0.3 mV/K
+  (V_R at slow, TR 31 rose +0.17 mV/K, now falls 0.14), which the starving PMOS, a replica of the
+  old follower, would turn into some -2000 ppm/K of f at 0.6 to 0.75 %/mV, far beyond the slope
+  code's +-221 ppm/K; keeping the replica means the ring's starving PMOS in the same inversion and
+  V_BPU moved with V_REF, a change of principle. Reverted. A fixed, untrimmed I_F would not reach it
+  either: the same run's TR 0 point (I_F 4.3 uA) leaves MP 41.3 mV at slow, 85 C, and the PMOS half
+  would lose its trim (R1 then trims only I_N). Still open after iref's MQ3 change (MP -24.1 mV at
+  slow, 85 C, TR 31; 21.8 typ, 40.4 sf, 4.8 fs, 67.7 fast; headroom bench, commit 7372869).
 
 ## lvl_shift
 
@@ -473,12 +492,34 @@ commit named in signoff/pending.
   over the architecture's 0.2 µA line for the references). Measured and not taken: a 32u single
   finger (PCIN): its V_SG rose in the kit's model, PIN -2 mV; MCBT 8u/0.5u: MCBT -12 mV; MC2 24u/2u
   or 16u/2u (less leak, 184 / 131 nA, but 59 / 54 mV of M2 margin); MC2 at L 0.5u (a poorer trade).
-- **M6 cannot hold 50 mV hot (open).** M6 0.2 mV at fast, 85 C, TR 0; 10 fs, 25 typ, 41 sf, 51 slow
-  (headroom bench). Its drain is YB = V_GS(MQ3), the weak-inversion CTAT voltage, 0.145 V at fast,
-  85 C, against a V_DS,sat of 0.14 to 0.15 V: M6 runs at M1's current density, which the TC ratio
-  fixes (M1 and M2 twice as wide gave M6 -6 mV). A higher YB needs a narrower MQ3 with R2 and M6
-  retuned for the TC (MQ3 4u/4u moved I_N +770 ppm/K at K = 2): a retune of the compensation, not
-  done here. On signoff/pending (hr_iref).
+- **M6 could not hold 50 mV hot.** M6 0.2 mV at fast, 85 C, TR 0; 10 fs, 25 typ, 41 sf, 51 slow
+  (headroom bench, commit acc6850). Its drain is YB = V_GS(MQ3), the weak-inversion CTAT voltage,
+  0.146 V at fast, 85 C, against a V_DS,sat of 0.14 to 0.15 V: M6's gate is Y, so its V_DS,sat is
+  set by M1's density, not by its own width. Attempt 1 (earlier): M1 and M2 twice as wide gave M6 -6
+  mV. Attempt 2: MQ3 8u/4u -> 4u/4u alone: YB 0.198 V, M6 48.1 mV at fast, but I_N -234 -> +322
+  ppm/K (TR 16, typ, iref_dc): the higher V_GS is less CTAT. Attempt 3 (kept): MQ3 4u/4u with the
+  PTAT share cut and R2 retuned to hold I_N's level and chord: M6 2.83u -> 1.455u, every R2
+  resistance x1.025 (lengths corrected for the rppd head resistance, so the network's shape stays):
+  I_N 5.495 uA, -234.9 ppm/K at TR 16 (5.497 uA, -234.4 before; iref_dc, typ), span 1.4997 (1.4998),
+  line 0.125 -> 0.106 % (typ), 0.129 -> 0.117 % (slow), 0.102 -> 0.079 % (fast); on the way 1.5u
+  gave -229, 0.8u -560 ppm/K at R2 x1. iref's worst margin (headroom bench, commit 7372869, every
+  device): typ 70.8 mV (M2), slow 63.5 (M2), fast 57.4 (M6, YB 0.202 V), sf 74.8 (P4), fs 60.8
+  (MCBT); M6 itself 82 / 109 / 57 / 99 / 66 mV, MQ3 102 / 148 / 59 / 129 / 76 mV (its higher
+  density). ptat_gen, opamp and the other fvf_reg devices keep their margins. Costs: V_GS's corner
+  swing is a smaller part of a larger V_GS, so I_N tracks the corner less: I_N at TR 16, 27 C 5.482
+  -> 5.438 uA at slow and 5.555 -> 5.601 at fast (iref_dc), TC at slow -317 -> -328, at fast -100 ->
+  -84 ppm/K. CTAT loop phase margin 63.6 typ, 65.7 slow, 62.1 deg fast (stab bench; 56.1 typ and
+  54.2 deg fast before; the cause is not split). Whole circuit, trimmed (`signoff sim ... trim
+  --samples 0`): typ SL 4, TR 15, 19.948 MHz, drift 0.153 %, b +0.091 ppm/K^2, vdd_push 0.225 %
+  (0.214 / 0.255 % at -20 / 85 C), 90.11 uA; slow SL 6, TR 27, 19.944 MHz, drift 0.086 %, b -0.127,
+  vdd_push 0.274 % (0.274 / 0.306), 93.68 uA; fast SL 2, TR 3, 19.951 MHz, drift 0.243 %, b +0.358,
+  vdd_push 0.188 % (0.139 / 0.188), 88.47 uA (CI of f2bb7e2: SL 3 / 6 / 2, TR 16 / 28 / 6). The
+  codes moved one to three steps down: fast keeps one code over the two spare ones. Power-down
+  current at fast 0.585 uA (pd bench; 0.585 before). Measured and not taken: MQK (the YB sense) as a
+  4u/4u copy of the new MQ3: the headroom bench found no operating point at slow (ngspice fell back
+  to a transient op), so MQK stays 8u/4u and senses twice I(MQ3) (J released earlier on YB's rise,
+  the sense draws ~0.9 uA more): iref_start settles in 1.46 to 1.77 us at typ (1.44 to 1.70 before)
+  and 1.46 to 1.73 us at slow over TR 0/16/31.
 
 ## startup
 
