@@ -25,10 +25,16 @@ and over the three temperatures vdd_up_rise_max_v, vdd_up_rise_min_v, vdd_up_fal
 hysteresis_min_mv, vdd_reg_max_v, reg_margin_min_mv, ramp_out_of_band, isu_max_ua, and
 ramp_vdd_up_v (the 1 ms ramp's rise at the corner's own temperature).
 
+EN rising below the trip (design review D15): VDD held at EN_VDD (1.00 and 1.05 V, between the
+guard's release and the rising trip at every corner) at -20, 27 and 85 C, EN rising at 5 ns, 5 us
+run: UP must not rise at all (the cores are up within 0.3 us there, so only the detector holds UP).
+  en_up_VDD_TAG_us  time after EN at which UP first crosses VDD/2, or -1 if it never does
+  en_false_up       the number of such runs (of 6) in which UP crossed VDD/2
+
 Integration: trap, reltol 1e-3, 2 us max step (0.5 mV a step on the sweep, 2.4 mV on the 1 ms
 ramp; the crossings are interpolated); a run that stops with "timestep too small" is run again with
 gear, then trap at reltol 1e-4 (gear stopped so at a detector edge at typ, -20 C, where trap gave
-the same trip points within 0.5 mV). Three runs a corner.
+the same trip points within 0.5 mV). The EN runs: 20 ns max step. Nine runs a corner.
 """
 import sys
 from pathlib import Path
@@ -54,6 +60,8 @@ REG_TOL = 0.002
 BANDS = {"vref": (0.22, 0.48), "vr": (0.80, 1.10), "in": (4e-6, 7e-6)}
 METHODS = [".options method=trap reltol=1e-3", ".options method=gear reltol=1e-3",
            ".options method=trap reltol=1e-4"]
+EN_VDD = [1.00, 1.05]                      # V: held supplies of the EN runs
+T_EN, T_EN_STOP = 5e-9, 5e-6               # EN's edge, and the EN runs' length after it
 VEC = {"vdd": "v(vdd)", "up": "v(up)", "in": refs.I_N, "vr": "v(xdut.vr)",
        "vref": "v(xdut.vref)", "isu": refs.I_SU}
 
@@ -71,6 +79,47 @@ set filetype=binary
 tran 2u {T4:g} 0 2u
 write out.raw
 .endc"""
+
+
+def en_body(vdd, method):
+    return f"""
+{refs.refs_text()}
+VDD vdd 0 {vdd:g}
+{refs.pins(en=f"PWL(0 0 {T_EN:g} 0 {T_EN + 1e-9:g} {vdd:g})")}
+{refs.INSTANCE}
+{method}
+.save v(up)
+.control
+set filetype=binary
+tran 5n {T_EN + T_EN_STOP:g} 0 20n
+write out.raw
+.endc"""
+
+
+def en_one(temp, vdd, name, seed, out):
+    """Time after EN at which UP first crosses VDD/2 with VDD held at vdd, or None."""
+    tag = f"{'m' if temp < 0 else ''}{abs(int(temp))}c"
+    base = out / f"detector_en_{vdd * 100:.0f}_{tag}"
+    for k, method in enumerate(METHODS):
+        folder = base if k == 0 else base.with_name(f"{base.name}_f{k}")
+        deck = spice.compose(f"detector bench EN at {vdd:g} V {tag}", en_body(vdd, method), temp, vdd, name,
+                             seed, top=False, cells=spice.LEAVES)
+        try:
+            spice.run(deck, folder)
+            break
+        except spice.SimError as e:
+            if "Timestep too small" not in str(e) or k == len(METHODS) - 1:
+                raise
+            print(f"detector: EN {vdd:g} V {tag}: timestep too small with '{method}', run again", file=sys.stderr)
+    raw = spice.read_raw(folder / "out.raw")
+    (folder / "out.raw").unlink()
+    t, up = raw["time"], raw["v(up)"]
+    if t[-1] < (T_EN + T_EN_STOP) * 0.9999:
+        raise spice.SimError(f"EN {vdd:g} V {tag}: the waveform ends at {t[-1] * 1e6:.2f} us: truncated")
+    if up[0] > vdd / 2:
+        raise spice.SimError(f"EN {vdd:g} V {tag}: UP is high with EN low")
+    k = np.nonzero(up > vdd / 2)[0]
+    return float(t[k[0]] - T_EN) if len(k) else None
 
 
 def crossing(t, x, y, mask, rising):
@@ -183,6 +232,14 @@ def main(argv=None):
     print(f"reg_margin_min_mv = {min(r['reg_margin'] for r in rs) * 1e3:.1f}")
     print(f"ramp_out_of_band = {sum(r['bad'] for r in rs)}")
     print(f"isu_max_ua = {max(r['isu'] for r in rs) * 1e6:.3f}")
+    false_up = 0
+    for vdd in EN_VDD:
+        for temp in TEMPS:
+            tag = f"{'m' if temp < 0 else ''}{abs(int(temp))}c"
+            t_up = en_one(temp, vdd, name, seed, out)
+            false_up += t_up is not None
+            print(f"en_up_{vdd * 100:.0f}_{tag}_us = {t_up * 1e6 if t_up is not None else -1:.3f}")
+    print(f"en_false_up = {false_up}")
     own = min(TEMPS, key=lambda x: abs(x - c["temp"]))
     if abs(own - c["temp"]) < 0.5:
         print(f"ramp_vdd_up_v = {res[own]['ramp_up']:.4f}")
