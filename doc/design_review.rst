@@ -150,7 +150,9 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - ``detector`` bench at every corner, -20/27/85 C, slow sweep: rows ``detector_rise`` (at most
        1.11 V; worst 1.1094 V, slow, 85 C) and ``detector_regulation`` (the rise above the supply
        where V_R and I_N are within 0.2 % of their 1.2 V values; worst 1.2 mV, slow, 85 C); the
-       whole-circuit quasi-static plateaus owed by the start-up issue, part 3.
+       whole-circuit quasi-static plateaus owed by the start-up issue, part 3. EN rising below the
+       trip: the ``detector`` bench's EN runs (1.00 and 1.05 V, -20/27/85 C) print
+       ``en_false_up``: 6 of 6 at every corner (open; its row comes with the fix).
    * - R1
      - binding
      - Trimming only R1 cannot keep the TC once I_REF is a summed current.

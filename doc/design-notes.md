@@ -579,11 +579,36 @@ detector bench (references and start-up cell alone, slow sweep, -20/27/85 C) unl
   bottom, so at EN high DIV starts at VDD (the ok side) and takes about 2 us to settle (distributed
   RC of 4.8 MOhm of rppd, 0.9 pF): with VDD held at 1.0 V at typ, UP is high from 0.89 to 3.41 us
   after EN rises (a startup_tb copy at 1.0 V), long enough for RDY. A supply ramp with EN tied high
-  is not affected (the divider is then always closed). Tried: the divider opened at the top (DIV
+  is not affected (the divider is then always closed). The detector bench's EN runs (VDD held at 1.00
+  and 1.05 V, -20/27/85 C, EN rising, 5 us) count it as en_false_up: 6 of 6 at each of the five
+  corners, UP rising 0.24 to 1.12 us after EN (detector bench on the circuit of commit bc02ed2).
+  Tried: the divider opened at the top (DIV
   starts at 0, the safe side): UP 1.9 / 2.7 us late at typ / slow; with a MOS capacitor across RDT to
   speed DIV up: its jump spread 81 to 98 % of the final DIV over the corners (an inversion-mode cap
   follows the MOS corner) and UP was still 2.5 us late at slow; an accumulation-mode cap spread 43 to
-  53 % for the same area. Left for the start-up issue's remaining part (on signoff/pending).
+  53 % for the same area. Then (EN runs of the detector bench, not committed):
+  - a divider 4x lower (1.2 MOhm: RDT/RDB/RDH 1623.3/676.95/23 um, MDH and MDE 1.2 um wide so that
+    their R_on keeps its share): the trips stayed within 0.3 mV (typ 1.0780 / 1.0910 / 1.1045 V at
+    -20 / 27 / 85 C) and DIV settles in 0.1 us, but UP still rose in all 6 runs at typ and at slow
+    (0.67 to 1.03 us after EN at slow). Cause: the comparator, not the divider. CO starts at VDD
+    (precharged through MC2 with CS) and ptat_gen's V_REF is collapsed for the first 0.25 to 0.5 us
+    after EN (the pair then reads ok as well); once V_REF is up, MC4 (a third of the 60 nA tail,
+    about 13 nA net) takes CO's ~30 fF from 0.55 V down to CA (0.19 V) in about 1 us: CX flips to
+    not ok at 1.2 us (typ, 1.0 V), after UP's 0.4 us filter has run out;
+  - with that divider, the tail 4x (MCT m=8) and the pair 4x wider to keep its density: the larger
+    gates slowed V_REF (up at 0.5 us) and DIV, and UP still rose (typ, 1.0 V: 0.66 us);
+  - with that divider, a reset pulse R = NOR(ENB, ED) from EN's rise (ED charged by a weak PMOS onto a
+    3u x 3u gate) holding CO at CA while V_REF starts: with a 0.15u/64u PMOS no run at typ (27 C) or
+    slow (-20 C) rose, but the pulse lasts 0.39 to 0.71 us (longer hot) and from balance the
+    comparator needs 0.1 to 0.26 us more to reach ok in the normal case, so UP came 0.74 to 1.53 us
+    after EN at 1.2 / 1.26 V (0.27 to 0.30 us at fast before); with 0.15u/24u UP at slow, 1.14 V came
+    1.06 / 1.05 / 1.92 us after EN at -20 / 27 / 85 C against 0.64 / 0.75 / 0.57 us before (t_ready at
+    slow about 0.4 to 1.3 us later, against 2.44 of 3 us), and slow, 1.05 V, -20 C still rose (0.86 us).
+  Near its trip the comparator needs 0.5 to 1 us to decide in either direction at 60 nA of tail,
+  against the 0.4 us filter after the cores: a fix needs a faster comparator (more tail at the same
+  weak-inversion density means larger gates on V_REF and DIV) or an UP that waits for a decision the
+  comparator makes after V_REF is up. The 2x divider was not measured (the divider is not the slow
+  part once it settles in 0.1 us). Left for the start-up issue's remaining part (on signoff/pending).
 - **Current when done.** 0.78 uA at typ, 0.93 uA at fast, 85 C, 1.26 V (startup_tb), 0.99 uA at
   fast, -20 C, 1.2 V (detector bench): senses 0.2 uA each, divider 0.25 uA, tail 0.06 uA, guard
   0.04 uA, second stage 0.02 uA, against the architecture's 1 uA. The divider is 9.3 mm of 0.5 um
