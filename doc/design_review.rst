@@ -154,7 +154,8 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
        the merge with iref's headroom change; 14.7 mV slow and 2.7 mV fast on commit bc02ed2);
        ``plateaus`` bench (the whole circuit with the counter at 0.80 to 1.14 V in 50 mV steps, typ,
        slow and fast: row ``plateaus``, no plateau with UP or RDY high and f more than 1 % from its
-       1.2 V value).
+       1.2 V value). EN rising below the trip: the ``detector`` bench's EN runs (1.00 and 1.05 V,
+       -20/27/85 C), row ``en_false_up``: 6 of 6 at every corner (open, on ``signoff/pending``).
    * - R1
      - binding
      - Trimming only R1 cannot keep the TC once I_REF is a summed current.
