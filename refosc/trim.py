@@ -52,13 +52,12 @@ T_EN = 2.0e-6
 METHOD = ".options method=trap reltol=1e-3"
 FALLBACKS = [(".options method=trap reltol=1e-4", None), (".options method=gear", "0.25n")]
 # Curvature b^ of the trimmed f(T) at typ (ppm/K^2), a product constant. Source: fit_b_ppmK2 =
-# +0.4308 (SL 3, TR 16) printed by `python3 -m refosc.trim --quick --corner typ --b-hat 0` (the chord
-# aimed at 0) on the netlists of the commit "iref: VCP follows VDD (a self-cascoded sink), wider
-# cascodes; V_REF 4.9 mV lower centres V_R; B_HAT +0.43", before its V_REF change; after it the
-# quick trim at typ (B_HAT +0.43, SL 3, TR 16) gives +0.4309 (design notes, "Curvature target of
-# the slope choice"). Earlier values:
-# -2.48 (first build), +0.79 (V_GS iref, V_REF star), +0.20 (longer V_CT divider).
-B_HAT = 0.43
+# +0.0860 (SL 4, TR 15) printed by `python3 -m refosc.trim --quick --corner typ --b-hat 0` (the chord
+# aimed at 0) on the netlists of the merge "iref's M6 headroom (MQ3 4u/4u, M6 1.455u, R2 x1.025)"
+# (commit 29ed3af); the quick trim there with B_HAT +0.43 chose the same codes (SL 4, TR 15) and
+# gave +0.091 (design notes, "Curvature target of the slope choice"). Earlier values: -2.48 (first
+# build), +0.79 (V_GS iref, V_REF star), +0.20 (longer V_CT divider), +0.43 (VCP self-cascoded).
+B_HAT = 0.09
 C_TARGET = 2726 * B_HAT * 1e-6        # target for f(85)/f(27) - 1
 # Search constants: the nominal change of the searched quantity per code (the first secant), and
 # the smallest step that a code can make at any corner or sample (an evaluated code within half

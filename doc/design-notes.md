@@ -128,7 +128,9 @@ commit named in signoff/pending.
   curvature at typ changed sign: b̂ = +0.79 ppm/K² (`python3 -m refosc.trim --quick --corner typ
   --b-hat 0`: SL 3, TR 13, fit_b +0.7851), so the chord aimed at c = +0.22 %; +0.20 after the
   longer V_CT divider of ptat_gen, and +0.43 after iref's VCP now follows VDD (fit_b +0.4308, SL 3,
-  TR 16, the same command): the chord aims at c = +0.117 %.
+  TR 16, the same command): the chord aims at c = +0.117 %. After iref's headroom changes (MQ3
+  4u/4u, M6 1.455u, R2 x1.025) the same command gives +0.086 (SL 4, TR 15, drift 0.154 %, commit
+  29ed3af): b̂ = +0.09, the chord aims at c = +0.025 %.
 - **A large temperature jump from a saved state.** Two mismatch samples failed in the first
   signoff run: after the slope search ended at 85 C, the sweep's first point was −20 C, started
   from the 85 C state, and its ring ran irregular periods (120 ns against 55 ns) in the window.
