@@ -27,7 +27,7 @@ after enable and start-up.
 | ptat_gen | npn13G2 1:8 PTAT core; V_REF ≈ 0.358 V from a star of its own (+0.19 mV/K); V_BPU = V_REF tilted by the slope code SL about 27 C |
 | opamp | two-stage Miller buffer V_BPU → V_BP (PMOS starving gates) |
 | iref | PTAT Widlar current summed with V_GS/R2 of a weak-inversion NMOS (which tracks the MOS corner against the ring); TR sets R1 and R2 through one two-piece network |
-| startup | level-sensitive kick of both self-biased cores; UP when both are up and VDD is in range |
+| startup | level-sensitive kick of both self-biased cores; UP when both are up and VDD is above a divider-against-V_REF detector (rises at 1.075 to 1.11 V, 28 mV hysteresis) |
 | fvf_reg | folded flipped-voltage follower: V_R = V_REF + V_SG of a replica of the starving PMOS, 0.950 V at typ |
 | ring_core | five starved stages, NMOS bias mirror, V_BP and V_BN decoupling, estimated wire loads (the layout core) |
 | lvl_shift | squaring buffer on V_R and a cross-coupled shifter to VDD, with edge-rate capacitors: CLK_RAW |
@@ -76,6 +76,8 @@ architecture's 3 s/µs, on `signoff/pending`).
     make corners    # all five corners (full trim, supply sweeps, start-up; SL tables at TR 0 and
                     # 31 at slow and fast) and the 30 fixed-seed mismatch samples, JOBS at a time
     make corners CORNER=slow TEMP=-20   # one corner, start-up at that temperature
+    make crossings  # each block's shortest bench at five crossings of process, passives,
+                    # temperature and supply that the corners leave out (outside CI), JOBS at a time
     make netlist    # xschem/CELL.sch -> netlist/CELL.spice (generated; fails on a missing symbol)
     make test       # pytest suite and the clock-ready counter's bench
     make layout | pex | model | sweep-long   # not built yet: they say so and fail

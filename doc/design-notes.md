@@ -176,6 +176,28 @@ commit named in signoff/pending.
   the ramp (supply bench `ramp`, fast, commit 545d6fb: ramp_err_pct 0.834 against the row's 1 %).
   Settled at 1.26 V the error falls under 0.01 %. Not mended: within the row.
 
+- **Crossings (`make crossings` on commit 836b9da, 55 jobs, none failed).** Each block's shortest
+  bench (ring, extremes, stab, headroom, detector, rest, and the block decks ptat_gen_dc,
+  opamp_dc, iref_dc, fvf_dc, lvl_tb) at ss_hot (ss, wcs, 85 C, 1.14 V), ff_cold (ff, bcs, -20 C,
+  1.26 V), ff_hot_lowv (ff, bcs, 85 C, 1.14 V), ff_wcs (ff MOS with wcs passives, 27 C, 1.2 V) and
+  ss_bcs (ss MOS with bcs passives). Slow and cold at 1.14 V is the slow corner, run by CI. The
+  headroom, stab, extremes, detector and ring benches sweep temperature (and headroom the supply)
+  themselves, so at ss_hot and the two ff crossings they repeat the slow and fast corners' figures;
+  the passives-against-transistors crossings are the new cases. Results:
+  - every whole-circuit run at the code extremes starts and oscillates at all five crossings
+    (extremes failures 0); at ff_wcs f spans 15.9 to 22.1 MHz over TR 0..31, at ss_bcs 18.3 to 24.4
+    MHz, so 20 MHz stays inside the trim range at both;
+  - every loop keeps its margin: opamp 66.4 deg or more, fvf_reg at no load 53.9 deg or more (ff_wcs),
+    iref 62.1 deg or more;
+  - the rest bench starts every core at every crossing;
+  - misses: ss_bcs (ss MOS with low resistors: I_N 7.0 uA against 5.5) hr_iref -7.3 mV (85 C),
+    hr_fvf -71.6 mV at 85 C and -5.0 mV at -20 C (V_R 1.04 V), sup_iref 0.229 %, and the detector
+    bench's 1 ms ramp ends with a reference out of its band (ramp_out_of_band 1); ff_wcs: the
+    detector's rise 1.1145 V against 1.11 (the trip follows the divider's rppd against V_REF's
+    npn), hr_iref 46.1 mV at 85 C. Known at the corners too: hr_fvf at ss_hot, en_false_up
+    everywhere, ring_curvature -1.278 at the ff crossings, sup_ptat 0.96 to 0.99 % (stretch).
+  Not mended in the start-up issue; on signoff/pending (crossings).
+
 ## ring_core
 
 - **First cut slow.** Load caps of 2.5 µm × 2 µm per gate gave 18.40 MHz on ideal 5 µA bias
