@@ -164,10 +164,10 @@ def brownout(name, c, seed, out):
     if t_rdy1 is None or t_rdy1 > t_dip - 0.4e-6:
         raise measure.MeasureError(f"not ready before the dip at {t_dip * 1e6:.2f} us (RDY at {t_rdy1})")
     # the reference period: the settled gated clock just before the dip
-    in_dip = (t >= t_low) & (t <= t_rise)
-    dropped = bool(np.all(rdy[in_dip][len(rdy[in_dip]) // 2:] < 0.6))
-    clk_in_dip = d["v(clk)"][(t >= t_low + 0.5 * DIP_T) & (t <= t_rise)]
-    dropped = dropped and bool(np.all(clk_in_dip < 0.6))
+    # dropped: RDY and the gated clock low over the second half of the dip (by time: the samples
+    # are dense while the ring runs, so half of them would reach into the dip's first half)
+    late_dip = (t >= t_low + 0.5 * DIP_T) & (t <= t_rise)
+    dropped = bool(np.all(rdy[late_dip] < 0.6)) and bool(np.all(d["v(clk)"][late_dip] < 0.6))
     t_rdy2 = crossing(t, rdy, 0.6, after=t_low)
     if t_rdy2 is None:
         raise measure.MeasureError(f"RDY did not come again within {(stop - t_back) * 1e6:.2f} us of the supply's return")

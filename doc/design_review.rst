@@ -146,7 +146,8 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
        regulation.
      - A divider of VDD (rppd, open while EN is low) against ptat_gen's V_REF, with a PTAT offset
        that follows the regulation supply's temperature slope, a V_BE guard below 1 V and 28 mV of
-       hysteresis: UP rises at 1.075 to 1.109 V over the corners and -20..85 C. Open: EN rising
+       hysteresis: UP rises at 1.083 to 1.109 V over the corners and -20..85 C (detector bench on the
+       commit that made the detector fast enough for a brown-out). Open: EN rising
        while VDD is below the trip gives a false UP for about 2 us (on ``signoff/pending``).
      - ``detector`` bench at every corner, -20/27/85 C, slow sweep: rows ``detector_rise`` (at most
        1.11 V; worst 1.1094 V, slow, 85 C) and ``detector_regulation`` (the rise above the supply

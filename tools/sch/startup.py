@@ -12,20 +12,23 @@ KICK = dict(w="0.15u", l="4u")     # gate KN at VDD: a few uA out of the gate no
 # every copy on SI is doubled (m=2) and carries the current it carried from the one-unit diode.
 SI_M = 2
 # VDD detector (design review D15): a divider of VDD (rppd, w = 0.5u, the kit's narrowest: the
-# least area for its R) against ptat_gen's zero-TC V_REF. Lengths in um; 9293 um is about 4.8 MOhm,
-# 0.25 uA at 1.2 V (the largest part of the cell's current when done; 1 uA budget). The rising trip
-# is V_TH / (RDB / (RDT + RDB)) with RDH shorted, V_TH = V_REF - n V_T ln 3 (the pair's deliberate
-# offset, MC3:MC4 = 3:1): about 1.078 / 1.091 / 1.105 V at -20 / 27 / 85 C (typ). RDB sets the level
-# (a 1 % longer RDB lowers every trip by about 0.7 %); RDH sets the hysteresis (92 um: 2.4 % of the
+# least area for its R) against ptat_gen's zero-TC V_REF. Lengths in um; 2292 um is about 1.2 MOhm,
+# 1 uA at 1.2 V when enabled (the largest part of the cell's current; the architecture's 1 uA line for
+# the cell is exceeded, design notes, startup): a 4.8 MOhm divider's distributed RC (~2 us) let DIV
+# lag a 1 us brown-out, so RDY never dropped (supply bench brownout). The rising trip is
+# V_TH / (RDB / (RDT + RDB)) with RDH shorted, V_TH = V_REF - n V_T ln 4 (the pair's deliberate
+# offset, MC3:MC4 = 4:1): about 1.088 / 1.096 / 1.103 V at -20 / 27 / 85 C (typ). RDB sets the level
+# (a 1 % longer RDB lowers every trip by about 0.7 %); RDH sets the hysteresis (23 um: 2.4 % of the
 # ratio, about 28 mV). Tuned on the detector bench so that at every corner the rise lies between
-# the supply where V_R and I_N come within 0.2 % of their 1.2 V values and 1.11 V (worst: slow, 85 C,
-# 1.1082 < 1.1094 < 1.11 V; design notes, startup).
-RDT_L, RDB_L, RDH_L = "6493.2u", "2707.8u", "92u"
-# pair: W/L = 4 at 30 nA a side keeps it in weak inversion at every corner (at W/L = 1 the offset
-# n V_T ln 3 grew with the tail current, which moved the trip 8 mV with the res corner); L = 2u,
-# 16 um^2 a gate: V_REF's load stays small (the fvf follower already sits on it). Body on VDD: with
-# the body on CS the n-well's capacitance took 2 us to recharge after the divider's EN edge.
-PAIR = dict(w="8u", l="2u")
+# the supply where V_R and I_N come within 0.2 % of their 1.2 V values and 1.11 V (worst: fast,
+# -20 C, 12 mV above the first; slow, 85 C, 1.1089 V; design notes, startup).
+RDT_L, RDB_L, RDH_L = "1623.3u", "645.6u", "23u"
+# pair: W/L = 16 at 120 nA a side keeps it in weak inversion at every corner, the density of the
+# first design's W/L = 4 at 30 nA (at W/L = 4 with the 4x tail the offset grew and the trips fell 12
+# to 20 mV, fast the most); 16u/1u is 16 um^2 a gate as before, so V_REF's load stays as it was.
+# Body on VDD: with the body on CS the n-well's capacitance took 2 us to recharge after the
+# divider's EN edge.
+PAIR = dict(w="16u", l="1u")
 # guard: GL high once VDD > V_BE(20 nA) + V_SG(MGD at 20 nA): 0.62 V (fast, 85 C) to 1.00 V (slow,
 # -20 C) on a 1 ms ramp, above the supply under which the comparator compares a collapsed V_REF
 # (0.55 to 0.74 V) and 75 mV or more under its trip. 1u/0.5u: at 2u the margin at fast, 85 C was 28 mV.
@@ -38,14 +41,14 @@ T = s.text
 T("startup: level-sensitive, one sense per core. Sense PMOS (1/4 unit) on the core's mirror gate against a weak NMOS load (gate EN, ~0.2 uA):")
 T("DSx rises when the core carries more than ~25 % of its current. While DSx is low, KNx is high and the kick NMOS sinks a few uA from SP/SI.")
 T("VDD detector: DIV = VDD x RDB/(RDT+RDB) (RDH shorted while VDD is not ok) against V_REF (~0.358 V, ptat_gen) in a PMOS pair biased by an SI copy;")
-T("a 3:1 NMOS mirror gives a PTAT offset n V_T ln 3 (~33 mV), which flattens the trip: rises near 1.078 / 1.091 / 1.105 V at -20 / 27 / 85 C, falls ~28 mV lower.")
-T("Second stage MC5 (one mirror unit) against MC6 (1/6 of I1 through MNL/MPL): CX falls exactly where CO = CA, the pair's balance, whatever the first stage's gain.")
+T("a 4:1 NMOS mirror gives a PTAT offset n V_T ln 4 (~44 mV), which flattens the trip: rises near 1.088 / 1.096 / 1.103 V at -20 / 27 / 85 C, falls ~28 mV lower.")
+T("Second stage MC5 (one mirror unit) against MC6 (1/8 of I1 through MNL/MPL): CX falls exactly where CO = CA, the pair's balance, whatever the first stage's gain.")
 T("Guard (QG, QG2, MGD): below V_BE + V_SG (~0.8 V) ptat_gen's V_REF is collapsed and the pair would say ok; GL then holds CX high through MC7.")
 T("Divider open when EN is low (MDE): no current; at EN high DIV starts at VDD (the ok side), so UP waits only for the cores and the filter.")
 T("UP = buffer(F); F charges through a weak PMOS (~0.4 us) only while NAND4(EN, UPP, UPI, VOK) is low and is emptied at once when it goes high:")
 T("the kick fakes the sense (it pulls the gate node down), so UP waits ~0.4 us of clean AND. No one-shot.")
 T("EN low: DSx, F to VSS; CS, CO, CX to VDD; divider and kicks opened; SP/SI pulled to VDD by the cores; UP low.")
-T("Done: ~0.2 uA per sense, 0.25 uA divider, 0.06 uA tail, 0.04 uA guard, 0.02 uA second stage: 0.78 uA typ, 0.93 uA fast 85 C 1.26 V, 0.99 uA fast -20 C 1.2 V.")
+T("Done: ~0.2 uA per sense, 1 uA divider, 0.24 uA tail, 0.04 uA guard, 0.03 uA second stage (detector bench: isu figures).")
 s.dev("nmos", "MI1", {"D": "ENB", "G": "EN", "S": "VSS", "B": "VSS"}, "own inverted enable; weak pull-down: ENB falls ~20 ns after EN so MR holds DS through the EN edge", w="0.15u", l="4u")
 s.dev("pmos", "MI2", {"S": "VDD", "G": "EN", "D": "ENB", "B": "VDD"}, "", w="0.3u", l="0.13u")
 for c, g in [("P", "SP"), ("I", "SI")]:
@@ -65,26 +68,26 @@ for c, g in [("P", "SP"), ("I", "SI")]:
 s.dev("res", "RDT", {"P": "VDD", "M": "DIV"}, "divider top (see RDT_L)", w="0.5u", l=RDT_L)
 s.dev("res", "RDB", {"P": "DIV", "M": "DH"}, "divider bottom: sets the trip level", w="0.5u", l=RDB_L)
 s.dev("res", "RDH", {"P": "DH", "M": "DE"}, "hysteresis: 2.4 % of the ratio, ~28 mV", w="0.5u", l=RDH_L)
-s.dev("nmos", "MDH", {"D": "DH", "G": "VOKN", "S": "DE", "B": "VSS"}, "shorts RDH while VDD is not ok; R_on ~4 k, 0.2 % of the ratio, inside the tuned trip", w="0.3u", l="0.13u")
-s.dev("nmos", "MDE", {"D": "DE", "G": "EN", "S": "VSS", "B": "VSS"}, "opens the divider when EN is low (no power-down current); l=0.5u: VDD across it when off", w="0.3u", l="0.5u")
+s.dev("nmos", "MDH", {"D": "DH", "G": "VOKN", "S": "DE", "B": "VSS"}, "shorts RDH while VDD is not ok; 1.2u: R_on ~1 k, 0.2 % of the 1.2 MOhm ratio, inside the tuned trip", w="1.2u", l="0.13u")
+s.dev("nmos", "MDE", {"D": "DE", "G": "EN", "S": "VSS", "B": "VSS"}, "opens the divider when EN is low (no power-down current); l=0.5u: VDD across it when off; 1.2u: R_on a small part of the 1.2 MOhm divider", w="1.2u", l="0.5u")
 s.dev("pmos", "MDU", {"S": "VDD", "G": "EN", "D": "DIV", "B": "VDD"}, "EN low: DIV to VDD at once (the open divider gets there only in ~2 us; meanwhile MC1 drew 0.34 uA from CS, pd bench at fast); l=4u: off, it leaks ~pA into DIV", w="0.15u", l="4u")
-s.dev("pmos", "MCT", {"S": "VDD", "G": "SI", "D": "CS", "B": "VDD"}, "tail: SI copy, 1/53 of a unit, ~60 nA (the 1 uA budget; m=2 on the two-unit SI diode); the comparator then lags a 1 ms ramp by ~3 mV, so the detector bench reads its trips on a slower sweep", w="0.15u", l="8u", m=SI_M)
+s.dev("pmos", "MCT", {"S": "VDD", "G": "SI", "D": "CS", "B": "VDD"}, "tail: four SI copies of 1/53 of a unit, ~240 nA (m=8 on the two-unit SI diode): at 60 nA the comparator took ~1 us to decide, so RDY did not drop in a 1 us brown-out and came 3.3 us late on a 10 us ramp at slow (supply benches)", w="0.15u", l="8u", m=4 * SI_M)
 s.dev("pmos", "MC1", {"S": "CS", "G": "DIV", "D": "CA", "B": "VDD"}, "pair, DIV side (see PAIR)", **PAIR)
 s.dev("pmos", "MC2", {"S": "CS", "G": "VREF", "D": "CO", "B": "VDD"}, "pair, V_REF side", **PAIR)
-s.dev("nmos", "MC3", {"D": "CA", "G": "CA", "S": "VSS", "B": "VSS"}, "diode, 6 units: 3:1 against MC4 gives the PTAT offset n V_T ln 3; 0.15u/8u units keep V_GS >= 0.1 V at ff 85 C, above the leakage of off devices on CO", w="0.15u", l="8u", m=6)
+s.dev("nmos", "MC3", {"D": "CA", "G": "CA", "S": "VSS", "B": "VSS"}, "diode, 8 units: 4:1 against MC4 gives the PTAT offset n V_T ln 4 (at 3:1 the trip rose 0.27 mV/K, more than the regulation supply's 0.05 to 0.1 mV/K since iref's M6 change); 0.15u/8u units keep V_GS >= 0.1 V at ff 85 C, above the leakage of off devices on CO", w="0.15u", l="8u", m=8)
 s.dev("nmos", "MC4", {"D": "CO", "G": "CA", "S": "VSS", "B": "VSS"}, "2 units", w="0.15u", l="8u", m=2)
-s.dev("pmos", "MCS", {"S": "VDD", "G": "EN", "D": "CS", "B": "VDD"}, "EN low: CS, and through MC2 (V_REF then at 0) CO, to VDD; at EN high the comparator starts on the ok side at once, as DIV does, instead of waiting ~0.15 us for the 60 nA tail to charge CS", w="0.15u", l="0.5u")
+s.dev("pmos", "MCS", {"S": "VDD", "G": "EN", "D": "CS", "B": "VDD"}, "EN low: CS, and through MC2 (V_REF then at 0) CO, to VDD; at EN high the comparator starts on the ok side at once, as DIV does, instead of waiting for the tail to charge CS", w="0.15u", l="0.5u")
 s.dev("pmos", "MGQ", {"S": "VDD", "G": "SI", "D": "GB", "B": "VDD"}, "guard bias: SI copy ~20 nA (m=2 on the two-unit SI diode)", w="0.15u", l="24u", m=SI_M)
 s.dev("npn", "QG", {"C": "GB", "B": "GB", "E": "VSS", "S": "VSS"}, "guard diode: GB = V_BE at 20 nA")
 s.dev("npn", "QG2", {"C": "GL", "B": "GB", "E": "VSS", "S": "VSS"}, "sinks 20 nA from GL")
 s.dev("pmos", "MGD", {"S": "VDD", "G": "GB", "D": "GL", "B": "VDD"}, "GL high once VDD > V_BE + V_SG (see MGDW)", w=MGDW, l=MGDL)
-s.dev("nmos", "MC5", {"D": "CX", "G": "CO", "S": "CY", "B": "VSS"}, "second stage: one MC3 unit at the load MC6 = I1/6 switches where CO = CA", w="0.15u", l="8u")
+s.dev("nmos", "MC5", {"D": "CX", "G": "CO", "S": "CY", "B": "VSS"}, "second stage: one MC3 unit at the load MC6 = I1/8 switches where CO = CA", w="0.15u", l="8u")
 s.dev("nmos", "MC7", {"D": "CY", "G": "GL", "S": "CZ", "B": "VSS"}, "guard in series: CX cannot fall while GL is low", w="1u", l="1u")
 s.dev("pmos", "MGX", {"S": "VDD", "G": "GL", "D": "CX", "B": "VDD"}, "guard: holds CX high (not ok) while GL is low; without it CX floated from power-up and UP was high from 0.35 to 0.55 V on a ramp (fast, 85 C)", w="0.15u", l="2u")
 s.dev("nmos", "MC8", {"D": "CZ", "G": "EN", "S": "VSS", "B": "VSS"}, "EN low: no path from MCE through MC5 (CO is then at VDD)", w="1u", l="1u")
-s.dev("nmos", "MNL", {"D": "PL", "G": "CA", "S": "VSS", "B": "VSS"}, "one MC3 unit: 1/6 of I1 (~10 nA)", w="0.15u", l="8u")
+s.dev("nmos", "MNL", {"D": "PL", "G": "CA", "S": "VSS", "B": "VSS"}, "one MC3 unit: 1/8 of I1 (~30 nA)", w="0.15u", l="8u")
 s.dev("pmos", "MPL", {"S": "VDD", "G": "PL", "D": "PL", "B": "VDD"}, "diode; the load is biased here, not from SI: on SI, MC6's triode channel coupled CX's 1 V swing into iref (I_N -0.03 % at each trip)", w="0.3u", l="4u")
-s.dev("pmos", "MC6", {"S": "VDD", "G": "PL", "D": "CX", "B": "VDD"}, "load I1/6", w="0.3u", l="4u")
+s.dev("pmos", "MC6", {"S": "VDD", "G": "PL", "D": "CX", "B": "VDD"}, "load I1/8", w="0.3u", l="4u")
 s.dev("pmos", "MCE", {"S": "VDD", "G": "EN", "D": "CX", "B": "VDD"}, "EN low: CX to VDD (not ok); l=4u leaks little onto CX", w="0.15u", l="4u")
 s.dev("pmos", "MVA", {"S": "VDD", "G": "CX", "D": "VOK", "B": "VDD"}, "VOK high = VDD ok; long: slow CX edges draw little", w="0.15u", l="1u")
 s.dev("nmos", "MVB", {"D": "VOK", "G": "CX", "S": "VSS", "B": "VSS"}, "", w="0.15u", l="1u")

@@ -27,7 +27,7 @@ after enable and start-up.
 | ptat_gen | npn13G2 1:8 PTAT core; V_REF ≈ 0.358 V from a star of its own (+0.19 mV/K); V_BPU = V_REF tilted by the slope code SL about 27 C |
 | opamp | two-stage Miller buffer V_BPU → V_BP (PMOS starving gates) |
 | iref | PTAT Widlar current summed with V_GS/R2 of a weak-inversion NMOS (which tracks the MOS corner against the ring); TR sets R1 and R2 through one two-piece network |
-| startup | level-sensitive kick of both self-biased cores; UP when both are up and VDD is above a divider-against-V_REF detector (rises at 1.075 to 1.11 V, 28 mV hysteresis) |
+| startup | level-sensitive kick of both self-biased cores; UP when both are up and VDD is above a divider-against-V_REF detector (rises at 1.083 to 1.109 V, 28 mV hysteresis) |
 | fvf_reg | folded flipped-voltage follower: V_R = V_REF + V_SG of a replica of the starving PMOS, 0.950 V at typ |
 | ring_core | five starved stages, NMOS bias mirror, V_BP and V_BN decoupling, estimated wire loads (the layout core) |
 | lvl_shift | squaring buffer on V_R and a cross-coupled shifter to VDD, with edge-rate capacitors: CLK_RAW |

@@ -674,6 +674,25 @@ detector bench (references and start-up cell alone, slow sweep, -20/27/85 C) unl
   weak-inversion density means larger gates on V_REF and DIV) or an UP that waits for a decision the
   comparator makes after V_REF is up. The 2x divider was not measured (the divider is not the slow
   part once it settles in 0.1 us). Left for the start-up issue's remaining part (on signoff/pending).
+- **The detector was too slow for a brown-out and a 10 us ramp (supply benches, CI run of commit
+  836b9da).** RDY did not drop in the 1 us dip to 0.8 V at slow and fast (brownout_drop 0), came
+  3.3 us after VDD reached 1.14 V on the 10 us ramp at slow (the ramp bench stopped with six gated
+  periods), and UP stood high at the 0.85 and 0.90 V plateaus after EN's rise there (plateaus 1 to
+  2 at typ, slow, fast). Causes: DIV lags VDD by the divider's distributed RC (about 2 us), and the
+  60 nA comparator takes 0.5 to 1 us to decide; on a ramp that is 50 to 120 mV of lag. Fix: the
+  divider 4x lower (1.2 MOhm, RDT/RDB/RDH 1623.3/645.6/23 um, MDH and MDE 1.2 um wide), the tail 4x
+  (MCT m=8, 240 nA), the pair 16u/1u (the first design's weak-inversion density at the same gate
+  area, so V_REF's load is unchanged; at 8u/2u the trips fell 12 to 20 mV), and the PTAT offset's
+  mirror 4:1 (MC3 eight units): since iref's M6 change the regulation supply rises only 0.05 to 0.1
+  mV/K, and at 3:1 (0.27 mV/K) the window from fast, -20 C to slow, 85 C was 0.2 mV too narrow.
+  After (commit of this entry, the five corners): rise 1.083 to 1.109 V, regulation margin 12.2 mV
+  or more, hysteresis 27.5 mV or more (detector bench); brown-out: RDY low from 0.45 us into the dip,
+  ready 2.78 us (slow) and 2.07 us (fast) after VDD is back; 10 us ramp: ready 2.26 / 2.53 / 2.01 us
+  after 1.14 V at typ / slow / fast; plateaus: no UP below 1.14 V at typ, slow and fast; startup
+  t_ready 2.357 us at slow; ipd 0.624 uA at fast (supply benches and signoff sim of startup, pd,
+  rest). Cost: the cell draws 1.5 to 2.2 uA when done (isu_max_ua), against the architecture's 1 uA
+  line; the IP's supply current row is 160 uA against about 90 uA. en_false_up stays 5 to 6 of 6
+  (V_REF is collapsed for the first 0.25 to 0.5 us after EN, so the pair reads ok; on pending).
 - **Current when done.** 0.78 uA at typ, 0.93 uA at fast, 85 C, 1.26 V (startup_tb), 0.99 uA at
   fast, -20 C, 1.2 V (detector bench): senses 0.2 uA each, divider 0.25 uA, tail 0.06 uA, guard
   0.04 uA, second stage 0.02 uA, against the architecture's 1 uA. The divider is 9.3 mm of 0.5 um
