@@ -196,7 +196,11 @@ commit named in signoff/pending.
     detector's rise 1.1145 V against 1.11 (the trip follows the divider's rppd against V_REF's
     npn), hr_iref 46.1 mV at 85 C. Known at the corners too: hr_fvf at ss_hot, en_false_up
     everywhere, ring_curvature -1.278 at the ff crossings, sup_ptat 0.96 to 0.99 % (stretch).
-  Not mended in the start-up issue; on signoff/pending (crossings).
+  After the faster detector (commit 62e8fa4; `make crossings` of the detector and rest benches
+  only): ff_wcs rises at 1.1115 V (row 1.11 V); at ss_bcs the 1 ms ramp ends with I_N 7.006 uA at
+  -20 C, just over the bench's sanity band of 4 to 7 uA: mid codes (TR 16) with low resistors, where
+  a trimmed part sits about eight codes lower (extremes bench: 20 MHz near TR 8 there); every core
+  starts at every crossing (rest). Not mended in the start-up issue; on signoff/pending (crossings).
 
 ## ring_core
 
