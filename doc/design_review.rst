@@ -113,8 +113,8 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - The CI simulation budget was not grounded.
      - CPU per bench measured and printed; runs from their own operating point over counted
        periods, banks as one kit device. The architecture's 3 s of CPU per simulated us is not met
-       (12.0 s/us in the trim at typ, ``make typ`` on f2bb7e2): the runs were made fewer and
-       shorter instead; the CPU sum over all benches is 3,948 s (CI run of f2bb7e2).
+       (11.8 s/us in the trim at typ, ``make typ`` on a8c66bc): the runs were made fewer and
+       shorter instead; the CPU sum over all benches is 5,260 s (CI run of 62e8fa4).
      - CI prints CPU per bench and their sum (``tools/cpu_report.py``); on ``signoff/pending``.
    * - D12
      - binding

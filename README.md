@@ -38,36 +38,50 @@ principle against the architecture; the design review's cases are in doc/design_
 
 ## Results
 
-Figures of the signoff run of the CI on a clean clone of commit f2bb7e2 (`signoff run
+Figures of the signoff run of the CI on a clean clone of commit 62e8fa4 (`signoff run
 signoff/refosc.toml`, schematic netlists with estimated wire loads, no layout; SIGNOFF OPEN, with
-every open row on `signoff/pending`). CPU seconds summed over all benches in that run: 3,948
-(trim 2,963, startup 428, extremes 298, line 134, ring 86, pd 38).
+every open row on `signoff/pending`; both planted faults caught). CPU seconds summed over all
+benches in that run: 5,260 (trim 3,218, startup 450, ramp 354, extremes 330, plateaus 235,
+brownout 203, line 148, detector 97, ring 85, stab 41, pd 38, rest 30, headroom 29).
 
 | row | limit | typ | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
-| f after trim (MHz) | 19.8 – 20.2 | 19.921 | 20.055 | 20.087 | 20.070 | 19.924 |
-| trimmed TR (at least 2 codes spare) | 2 – 29 | 16 | 28 | 6 | 15 | 20 |
-| chosen SL (at least 1 code spare) | 1 – 6 | 3 | 6 | 2 | 3 | 3 |
-| largest R1 step (%) | ≤ 1.5 | 0.965 | 0.944 | 1.001 | 0.934 | 0.994 |
-| drift −20..85 C (%) | ≤ 1.0 | 0.178 | 0.219 | 0.208 | 0.164 | 0.225 |
-| curvature b of f(T) (ppm/K²) | ±1.0 | +0.420 | −0.049 | +0.688 | +0.335 | +0.573 |
-| 1.14 → 1.26 V after trim, −20 C (%) | ≤ 0.8 | 0.177 | 0.293 | 0.127 | 0.262 | 0.168 |
-| 1.14 → 1.26 V after trim, 85 C (%) | ≤ 0.8 | 0.240 | 0.335 | 0.236 | 0.317 | 0.230 |
-| 1.14 → 1.26 V at mid codes, line bench (%) | ≤ 0.8 | 0.240 | 0.287 | 0.206 | 0.267 | 0.224 |
-| EN to clock-ready (µs) | ≤ 3.0 | 2.241 | 2.422 | 2.136 | 2.278 | 2.315 |
-| period error after ready (%) | ≤ 1.0 | 0.020 | 0.038 | 0.131 | 0.066 | 0.041 |
+| f after trim (MHz) | 19.8 – 20.2 | 19.948 | 19.944 | 19.951 | 20.033 | 20.030 |
+| trimmed TR (at least 2 codes spare) | 2 – 29 | 15 | 27 | 3 | 14 | 19 |
+| chosen SL (at least 1 code spare) | 1 – 6 | 4 | 6 | 2 | 4 | 3 |
+| largest R1 step (%) | ≤ 1.5 | 0.956 | 0.920 | 0.978 | 0.919 | 0.983 |
+| drift −20..85 C (%) | ≤ 1.0 | 0.153 | 0.080 | 0.241 | 0.100 | 0.147 |
+| curvature b of f(T) (ppm/K²) | ±1.0 | +0.092 | −0.114 | +0.360 | −0.126 | +0.447 |
+| 1.14 → 1.26 V after trim, corner's temperature (%) | ≤ 0.8 | 0.224 | 0.277 | 0.187 | 0.250 | 0.168 |
+| 1.14 → 1.26 V after trim, −20 C / 85 C (%) | ≤ 0.8 | 0.219 / 0.257 | 0.277 / 0.302 | 0.135 / 0.187 | 0.241 / 0.267 | 0.158 / 0.191 |
+| 1.14 → 1.26 V at mid codes, line bench (%) | ≤ 0.8 | 0.200 | 0.245 | 0.177 | 0.225 | 0.187 |
+| EN to clock-ready (µs) | ≤ 3.0 | 2.150 | 2.357 | 1.992 | 2.148 | 2.153 |
+| period error after ready (%) | ≤ 1.0 | 0.067 | 0.015 | 0.112 | 0.084 | 0.080 |
 | runs at the code extremes that failed (of 8) | 0 | 0 | 0 | 0 | 0 | 0 |
-| supply current (µA) | ≤ 160 (typ) | 88.28 | | | | |
-| power-down current (µA) | ≤ 1.0 (fast, 85 C) | | | 0.376 | | |
-| ring_core alone, curvature (ppm/K²) | ±1.0 | | | −1.278 (unmet, on pending) | | |
+| supply current (µA) | ≤ 160 (typ) | 91.17 | | | | |
+| power-down current (µA) | ≤ 1.0 (fast, 85 C) | | | 0.624 | | |
+| phase margin: opamp / fvf_reg no load / 33 µA / iref loop (deg) | ≥ 60 / 45 / 45 / 45 | 67.8 / 57.4 / 100.0 / 63.6 | 69.0 / 60.1 / 99.8 / 65.7 | 66.8 / 55.9 / 100.4 / 62.1 | 67.8 / 57.7 / 100.1 / 64.5 | 67.8 / 57.3 / 99.9 / 62.9 |
+| headroom at 1.14 V: ptat_gen / opamp / iref (mV) | ≥ 50 | 194 / 112 / 71 | 195 / 142 / 64 | 191 / 76 / 57 | 195 / 134 / 75 | 194 / 91 / 61 |
+| headroom at 1.14 V: fvf_reg pass device (mV) | ≥ 50 | 21.8 (unmet) | −24.1 (unmet) | 67.7 | 40.4 (unmet) | 4.8 (unmet) |
+| supply detector: rising trip, worst of −20/27/85 C (V) | ≤ 1.11 | 1.103 | 1.109 | 1.099 | 1.103 | 1.103 |
+| detector: trip above the regulation supply (mV) | ≥ 0 | 20.2 | 25.8 | 12.2 | 16.1 | 23.6 |
+| EN rising at 1.00/1.05 V: runs with a false UP (of 6) | 0 | 6 (unmet) | 5 (unmet) | 5 (unmet) | 5 (unmet) | 6 (unmet) |
+| forced rest states that did not start | 0 | 0 | 0 | 0 | 0 | 0 |
+| 10 µs ramp: clock-ready after VDD = 1.14 V (µs) | 0 – 3 | 2.264 | 2.525 | 2.010 | | |
+| brown-out to 0.8 V: ready again (µs) | ≤ 3 | | 2.784 | 2.072 | | |
+| quasi-static plateaus 0.80–1.14 V with UP or RDY and f off by > 1 % | 0 | 0 | 0 | 0 | | |
+| ring_core alone, curvature (ppm/K²) | ±1.0 | −0.355 | +0.818 | −1.278 (unmet) | −0.381 | −0.152 |
 | model error (%) | ≤ 0.5 | not built | | | | |
 
-Over the 30 mismatch samples at typ: drift 0.104 – 0.302 % (limit 1.5), trimmed TR 13 – 24, SL
-2 – 6, and a sigma of the untrimmed f at mid codes of 2.36 % (stretch row, at most 3 %).
+Over the 30 mismatch samples at typ: drift 0.028 – 0.283 % (limit 1.5), trimmed TR 9 – 20, SL
+2 – 5, and a sigma of the untrimmed f at mid codes of 2.33 % (stretch row, at most 3 %). The period
+error after each supply case is under 0.07 %. `make crossings` (outside CI) is recorded in the
+design notes, with its misses on `signoff/pending`.
 
-`make typ` on commit f2bb7e2: SL 3, TR 16, 19.921 MHz, 88.3 µA, EN to clock-ready 2.241 µs,
-12.0 s of CPU per simulated µs in the trim and 13.3 s/µs in the start-up run (over the
-architecture's 3 s/µs, on `signoff/pending`).
+`make typ` on commit a8c66bc (the figures' commit 62e8fa4 with documents only after it): SL 4, TR 15,
+19.948 MHz, 91.2 µA, EN to clock-ready 2.164 µs at the trimmed codes, 11.8 s of CPU per simulated
+µs in the trim and 13.0 s/µs in the start-up run (over the architecture's 3 s/µs, on
+`signoff/pending`).
 
 ## Commands
 
