@@ -248,9 +248,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spice.SimError as e:
-        print(f"detector: error: {e}", file=sys.stderr)
-        print(f"cpu_s = {spice.cpu_total():.1f}")
-        sys.exit(1)
+    spice.bench_exit(main, "detector")

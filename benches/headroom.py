@@ -285,8 +285,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimError, ValueError) as e:
-        print(f"headroom: error: {e}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_exit(main, "headroom")

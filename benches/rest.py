@@ -132,9 +132,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except spice.SimError as e:
-        print(f"rest: error: {e}", file=sys.stderr)
-        print(f"cpu_s = {spice.cpu_total():.1f}")
-        sys.exit(1)
+    spice.bench_exit(main, "rest")

@@ -79,8 +79,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimError, measure.MeasureError) as e:
-        print(f"ring: error: {e}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_exit(main, "ring")

@@ -539,8 +539,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimError, measure.MeasureError, ValueError) as e:
-        print(f"stab: error: {e}", file=sys.stderr)
-        sys.exit(1)
+    spice.bench_exit(main, "stab")

@@ -309,3 +309,16 @@ def read_raw(path):
         raise SimError(f"{path}: {data.size} values for {npts} points of {nvar} vectors: truncated")
     data = data[:nvar * npts].reshape(npts, nvar)
     return {n: data[:, k] for k, n in enumerate(names)}
+
+
+def bench_exit(main, name):
+    """Run a command bench's main() and exit with its status. A simulation or measurement that
+    fails, or bad input, ends the bench with a message on stderr, its CPU so far, and exit 1 --
+    never with figures."""
+    from refosc.measure import MeasureError
+    try:
+        sys.exit(main())
+    except (SimError, MeasureError, ValueError) as e:
+        print(f"{name}: error: {e}", file=sys.stderr)
+        print(f"cpu_s = {cpu_total():.1f}")
+        sys.exit(1)
