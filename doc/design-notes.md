@@ -200,7 +200,9 @@ commit named in signoff/pending.
   only): ff_wcs rises at 1.1115 V (row 1.11 V); at ss_bcs the 1 ms ramp ends with I_N 7.006 uA at
   -20 C, just over the bench's sanity band of 4 to 7 uA: mid codes (TR 16) with low resistors, where
   a trimmed part sits about eight codes lower (extremes bench: 20 MHz near TR 8 there); every core
-  starts at every crossing (rest). Not mended in the start-up issue; on signoff/pending (crossings).
+  starts at every crossing (rest). The whole set again on a clean clone of commit 62e8fa4 (`make
+  crossings JOBS=6`: 55 jobs, none failed, the same 21 figures outside their rows as listed here,
+  with ff_wcs's rise at 1.1115 V). Not mended in the start-up issue; on signoff/pending (crossings).
 
 ## ring_core
 
