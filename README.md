@@ -109,7 +109,8 @@ the counter, `benches/` the sign-off benches (`benches/blocks/` one deck per blo
 ## Tools it needs
 
 ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, xschem, Icarus Verilog, Yosys
-(read_slang), Python 3.11 with numpy, scipy and pytest, and **signoff**, this project's sign-off
+(read_slang), Python 3.11 with numpy, scipy and pytest, KLayout's Python module (`klayout`, through
+`$PYTHON_EXE`; `.ci/run` installs it into python3 where `$PYTHON_EXE` lacks it) for `tools/kit_rules.py`, and **signoff**, this project's sign-off
 command (`signoff help`). signoff judges the rows of the specification from the benches; its last
 line is the verdict, and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every failure
 is on `signoff/pending`, the one list of what is unmet or not built yet.
