@@ -777,3 +777,13 @@ detector bench (references and start-up cell alone, slow sweep, -20/27/85 C) unl
   starves PC3/PC4 until YB decays through R2 and CYB. The IP's start-up cell is level-sensitive and
   does not kick so (iref_start and the whole circuit's start settle normally; iref_hold 0.0009 %). No
   fix; the forced rest-state starts of the start-up issue will run the whole circuit.
+
+## The kit's rules measured by the project's own script
+
+- **LU.b read two ways.** tools/kit_rules.py measures LU.b as the rule reads ("any portion" of an N+
+  area outside a well within 20 um of a substrate tie): every point of each N+ area. The kit's
+  KLayout deck flags an N+ area only when no part of it comes within 20 um, so it passes a layout
+  with one corner of an N+ area 23.7 um from the nearest tie (test case lub_fail, which the script
+  flags: viol_lu_b 1, lub_max_um 23.715; the kit's run script, latch-up and metal tables only, one
+  thread). The project's script is the stricter reading and stays so; a substrate tie counts only
+  with a contact under Metal1 (as the kit's "maximal" deck asks of a well tie).
