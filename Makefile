@@ -39,7 +39,22 @@ test: deps rtl
 	$(PYTHON) -m pytest -q tests
 	bash benches/logic/run.sh
 
-layout pex model sweep-long:
+# The drawn ring core: layout/ring_core.tcl in Magic with the kit's device generators -> build/ring_core.gds.
+# build/ring_core_lvs.spice is netlist/ring_core.spice without its estimated wire loads (CW*), which
+# LVS compares (signoff/ring_core.toml): the drawn wires replace them. Check: signoff run
+# signoff/ring_core.toml --only drc,lvs,pex
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	@mkdir -p build
+	grep -q '^CW' netlist/ring_core.spice
+	grep -v '^CW' netlist/ring_core.spice > build/ring_core_lvs.spice
+	rm -f build/ring_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_core.tcl </dev/null >build/ring_core_magic.log 2>&1 \
+	  || { cat build/ring_core_magic.log; exit 1; }
+	@grep -E '^ring_core bbox|^magic_drc_errors' build/ring_core_magic.log
+	@grep -q '^magic_drc_errors = 0$$' build/ring_core_magic.log && test -s build/ring_core.gds
+
+pex model sweep-long:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
