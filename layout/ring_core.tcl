@@ -1,22 +1,21 @@
 # layout/ring_core.tcl: draws the ring core (netlist/ring_core.spice) in Magic with the kit's device
-# generators, and writes build/ring_core.gds. Run by `make layout`:
+# generators and writes build/ring_core.gds. Run by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/ring_core.tcl
-# Floorplan, bottom to top (um, one cell, no router):
-#   VSS rail on a substrate tie | NMOS starving array D 1 2 3 4 5 ND 5 4 3 2 1 D (w 2 l 2, common
-#   centroid about the mirror diode ND), IBN gate bar below it | channel N: tracks s1..s5 (Metal3)
-#   | stage row N: MNIk, XCNk, VSS rail on a tie | channel M: ring tracks n1..n5 (Metal3)
-#   | stage row P: MPIk, XCPk, VR rail on a well tie | channel P: tracks p1..p5 | PMOS starving
-#   array D 1 2 3 4 5 5 4 3 2 1 D (w 2 l 1), VBP gate bar above it | VR rail on a well tie.
-#   XCBN sits left of the NMOS array, XCBP right of the PMOS array.
-# Equal wires: every track of a channel spans the same x range, and every vertical that meets a
-# track spans the whole channel (its via sits on its own track), so the five s, p and n nodes have
-# the same wire lengths and crossings; stage k+1 sits 6.5 um right of stage k and is drawn alike.
-# V_BN (IBN) and V_BP stay on their gate bars at the array edges, away from the ring channels.
-# Dummies: D, S and G on the rail (VSS or VR); LVS drops them as shorted devices.
+# One cell, wires drawn here (no router). Floor plan, bottom to top:
+#   VSS rail on a substrate tie | NMOS starving array D 1 2 3 4 5 ND 5 4 3 2 1 D (w 2 l 2; common
+#   centroid about the mirror diode ND), IBN gate bar below it | channel N: s1..s5 | stage row N:
+#   MNIk, XCNk, VSS rail on a tie | channel M: ring nodes n1..n5 | stage row P: MPIk, XCPk, VR rail
+#   on a well tie | channel P: p1..p5 | PMOS starving array D 1 2 3 4 5 5 4 3 2 1 D (w 2 l 1), VBP
+#   gate bar above it | VR rail on a well tie. XCBN left of the NMOS array, XCBP right of the PMOS.
+# Tracks are Metal3, verticals Metal2. Equal wires: the tracks of a channel have one length, every
+# vertical that meets a channel spans all of it (its via on its own track), and one guard track on a
+# rail lies outside each channel, so every node track has a neighbour on both sides. Stages sit
+# folded (1 5 2 4 3) so that no ring node runs back across the row.
+# V_BN (IBN) and V_BP stay on their gate bars at the outer edges, away from the ring channels.
+# Dummies: D, S and G on their rail (VSS or VR); LVS drops them as shorted devices.
 drc off
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build"}]
-file mkdir $out
-cd $out
+file mkdir build
+cd build
 foreach f [glob -nocomplain *.mag] { file delete $f }   ;# never load a stale cell
 
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
@@ -34,13 +33,13 @@ proc V2 {x y} { R metal2 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {
 proc M2V {x y1 y2} { R metal2 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2 }
 proc M2H {y x1 x2} { R metal2 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}] }
 proc M3H {y x1 x2} { R metal3 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}] }
-# six shield tracks around the five node tracks of a channel (first node track at y0), joined by a
-# Metal3 comb at xc beyond the node tracks' end and taken down to the rail at yr (VSS or VR)
-proc shields {y0 x1 x2 xc yr} {
-    global TP
-    for {set j 0} {$j < 6} {incr j} { M3H [expr {$y0 - $TP/2 + $j*$TP}] $x1 $x2 }
-    set ytop [expr {$y0 - $TP/2 + 5*$TP}]
-    R metal3 [expr {$xc-0.15}] [expr {min($yr, $y0 - $TP/2) - 0.2}] [expr {$xc+0.15}] [expr {max($yr, $ytop) + 0.15}]
+# two guard tracks on a rail, one track pitch tp outside the five node tracks of a channel (first
+# node track at y0), so that every node track has a neighbour on both sides; joined by a Metal3
+# comb at xc beyond the node tracks' end and taken down to the rail at yr (VSS or VR)
+proc guards {y0 tp x1 x2 xc yr} {
+    set yb [expr {$y0 - $tp}]; set yt [expr {$y0 + 5*$tp}]
+    M3H $yb $x1 $x2; M3H $yt $x1 $x2
+    R metal3 [expr {$xc-0.2}] [expr {min($yr, $yb) - 0.2}] [expr {$xc+0.2}] [expr {max($yr, $yt) + 0.15}]
     V2 $xc $yr; V1 $xc $yr
 }
 
@@ -79,13 +78,14 @@ proc place {c name x y} {
 
 # ---- y plan ------------------------------------------------------------------------------------
 set YA 0.0                   ;# NMOS array centre
-set YSN 2.6                  ;# channel N, track s1
-set YB 11.2                  ;# stage row N centre
-set YNM [expr {$YB + 2.6}]   ;# channel M, track n1
-set YC [expr {$YB + 10.0}]   ;# stage row P centre
+set TPN 0.8                  ;# track pitch of channels N and P
+set TPM 1.0                  ;# track pitch of channel M (ring nodes)
+set YSN 2.2                  ;# channel N, track s1
+set YB 8.8                   ;# stage row N centre
+set YNM [expr {$YB + 2.8}]   ;# channel M, track n1
+set YC [expr {$YB + 9.6}]    ;# stage row P centre
 set YSP [expr {$YC + 3.6}]   ;# channel P, track p1
-set YD [expr {$YC + 11.0}]   ;# PMOS array centre
-set TP 1.2                   ;# track pitch; a shield track (rail) midway between node tracks
+set YD [expr {$YC + 9.4}]    ;# PMOS array centre
 set VSS0 {-3.4 -2.4}         ;# bottom VSS rail
 set VSSB [list [expr {$YB-2.2}] [expr {$YB-1.6}]]
 set VRC  [list [expr {$YC+2.0}] [expr {$YC+2.6}]]
@@ -104,6 +104,12 @@ for {set i 0} {$i < 12} {incr i} { lappend px [expr {($i - 5.5) * $PP}] }
 
 # ---- stage columns: x0 of stage k; the channel verticals must clear the array drains by 0.7 um ---
 set PS 6.5
+# Stages sit folded, in the order 1 5 2 4 3, so that no ring node runs back across the row: each
+# node's track spans one or two stage pitches and is then drawn to the length of the longest.
+set spos {0 2 4 3 1}
+# Rows of channel M, n1..n5: n1 n3 n5 n2 n4 from the bottom, so that neighbouring tracks carry nodes
+# two stages apart (72 degrees, nearly in phase) and never a stage's input beside its output.
+set nrow {0 3 1 4 2}
 set nd [lindex [T mns D] 0]
 set pd [lindex [T mps D] 0]
 set best ""
@@ -111,7 +117,7 @@ for {set j -60} {$j <= 60} {incr j} {
     set x0 [expr {-14.6 + $j * 0.05}]
     set ok 1
     for {set k 0} {$k < 5} {incr k} {
-        set xs [expr {$x0 + $k*$PS + 1.0}]
+        set xs [expr {$x0 + [lindex $spos $k]*$PS + 1.0}]
         foreach x $nx { if {abs($x + $nd - $xs) < 0.7} { set ok 0 } }
         foreach x $px { if {abs($x + $pd - $xs) < 0.7} { set ok 0 } }
     }
@@ -120,7 +126,7 @@ for {set j -60} {$j <= 60} {incr j} {
 if {$best eq ""} { puts stderr "ring_core.tcl: no stage offset clears the array drains"; exit 1 }
 set XS0 $best
 set sx {}
-for {set k 0} {$k < 5} {incr k} { lappend sx [expr {$XS0 + $k*$PS}] }
+for {set k 0} {$k < 5} {incr k} { lappend sx [expr {$XS0 + [lindex $spos $k]*$PS}] }
 
 # x extent of the ring channels and rails
 set XNL [expr {[lindex $nx 1] + $nd - 0.2}]
@@ -129,8 +135,8 @@ set XPL [expr {[lindex $px 1] + $pd - 0.2}]
 set XPR [expr {[lindex $px 10] + $pd + 0.2}]
 foreach x $sx { set XNL [expr {min($XNL, $x + 0.8)}]; set XNR [expr {max($XNR, $x + 1.2)}]
                 set XPL [expr {min($XPL, $x + 0.8)}]; set XPR [expr {max($XPR, $x + 1.2)}] }
-set XML [expr {[lindex $sx 0] - 1.2}]
-set XMR [expr {[lindex $sx 4] + 3.2}]
+set XML [expr {$XS0 - 1.2}]
+set XMR [expr {$XS0 + 4*$PS + 3.2}]
 
 # x extent of the outer rails: from XCBN (left of the NMOS array) to XCBP (right of the PMOS array)
 set xcbn [expr {[lindex $nx 0] + [BB mns 0] - 2.5 - [BB cbn 2]}]
@@ -160,8 +166,8 @@ for {set i 0} {$i < 13} {incr i} {
     if {$u eq "M"} {
         M2V $xd $ybar $yd; V1 $xd $ybar     ;# diode: drain on the gate bar
     } else {
-        M2V $xd $yd [expr {$YSN + 4*$TP + 0.2}]
-        V2 $xd [expr {$YSN + ($u-1)*$TP}]
+        M2V $xd $yd [expr {$YSN + 4*$TPN + 0.2}]
+        V2 $xd [expr {$YSN + ($u-1)*$TPN}]
     }
 }
 set bxl [expr {[lindex $nx 1] - 1.3}]; set bxr [expr {[lindex $nx 11] + 1.3}]
@@ -182,8 +188,8 @@ set g [T cbn G]; set gx [expr {$xcbn+[lindex $g 0]}]; set gyy [expr {$ycbn+[lind
 V1 $gx $gyy; M2V $gx $ybar $gyy; M2H $ybar $gx [expr {[lindex $nx 1] - 1.0}]; V1 [expr {[lindex $nx 1] - 1.0}] $ybar
 
 # ---- channel N: s1..s5 --------------------------------------------------------------------------
-for {set k 0} {$k < 5} {incr k} { M3H [expr {$YSN + $k*$TP}] $XNL $XNR }
-shields $YSN [expr {$XNL - 0.8}] $XNR [expr {$XNL - 0.65}] [expr {([lindex $VSSB 0]+[lindex $VSSB 1])/2}]
+for {set k 0} {$k < 5} {incr k} { M3H [expr {$YSN + $k*$TPN}] $XNL $XNR }
+guards $YSN $TPN [expr {$XNL - 0.8}] $XNR [expr {$XNL - 0.65}] [expr {([lindex $VSSB 0]+[lindex $VSSB 1])/2}]
 
 # ---- stage rows -----------------------------------------------------------------------------------
 R metal1 [expr {$xl - 0.6}] [lindex $VSSB 0] [expr {$XMR + 1.0}] [lindex $VSSB 1]
@@ -217,14 +223,14 @@ for {set k 0} {$k < 5} {incr k} {
     M2V [expr {$x0 - 1.0}] $ydn $ydp                      ;# OUT_k
     M2V $x0 $ygn $ygp                                     ;# IN_k
     M2V [expr {$x0 + 3.0}] $ygn $ygp                      ;# CAP_k
-    V2 [expr {$x0 - 1.0}] [expr {$YNM + $k*$TP}]
-    V2 [expr {$x0 + 3.0}] [expr {$YNM + $k*$TP}]
-    V2 $x0 [expr {$YNM + ($kin-1)*$TP}]
+    V2 [expr {$x0 - 1.0}] [expr {$YNM + [lindex $nrow $k]*$TPM}]
+    V2 [expr {$x0 + 3.0}] [expr {$YNM + [lindex $nrow $k]*$TPM}]
+    V2 $x0 [expr {$YNM + [lindex $nrow [expr {$kin-1}]]*$TPM}]
     # sources to the starving channels, spanning the whole channel
     M2V [expr {$x0 + 1.0}] [expr {$YSN - 0.2}] $ysn
-    V2 [expr {$x0 + 1.0}] [expr {$YSN + $k*$TP}]
-    M2V [expr {$x0 + 1.0}] $ysp [expr {$YSP + 4*$TP + 0.2}]
-    V2 [expr {$x0 + 1.0}] [expr {$YSP + $k*$TP}]
+    V2 [expr {$x0 + 1.0}] [expr {$YSN + $k*$TPN}]
+    M2V [expr {$x0 + 1.0}] $ysp [expr {$YSP + 4*$TPN + 0.2}]
+    V2 [expr {$x0 + 1.0}] [expr {$YSP + $k*$TPN}]
     # load caps: gates to CAP_k, source and drain to the rails
     foreach {c yy rail} [list cn $YB [lindex $VSSB 1] cp $YC [lindex $VRC 0]] {
         set g [T $c G]
@@ -237,11 +243,27 @@ for {set k 0} {$k < 5} {incr k} {
     }
 }
 # ---- channel M: n1..n5 (n5 = RING) ----------------------------------------------------------------
-for {set k 0} {$k < 5} {incr k} { M3H [expr {$YNM + $k*$TP}] $XML $XMR }
-shields $YNM [expr {$XML - 0.8}] $XMR [expr {$XML - 0.65}] [expr {([lindex $VSSB 0]+[lindex $VSSB 1])/2}]
+# n_k joins OUT_k and CAP_k of stage k to IN of stage k+1; every track gets the longest one's length
+set span {}
+for {set k 0} {$k < 5} {incr k} {
+    set x0 [lindex $sx $k]; set x1 [lindex $sx [expr {($k+1) % 5}]]
+    set a [expr {min($x0 - 1.0, $x1) - 0.2}]; set b [expr {max($x0 + 3.0, $x1) + 0.2}]
+    lappend span [list $a $b]
+}
+set LT 0
+foreach ab $span { set LT [expr {max($LT, [lindex $ab 1] - [lindex $ab 0])}] }
+set ringx ""
+for {set k 0} {$k < 5} {incr k} {
+    lassign [lindex $span $k] a b
+    if {$a + $LT <= $XMR} { set b [expr {$a + $LT}] } else { set a [expr {$b - $LT}] }
+    M3H [expr {$YNM + [lindex $nrow $k]*$TPM}] $a $b
+    if {$k == 4} { set ringx $a }
+}
+puts "ring node track length = [format %.2f $LT] um"
+guards $YNM $TPM [expr {$XML - 0.8}] $XMR [expr {$XML - 0.65}] [expr {([lindex $VSSB 0]+[lindex $VSSB 1])/2}]
 # ---- channel P: p1..p5 --------------------------------------------------------------------------
-for {set k 0} {$k < 5} {incr k} { M3H [expr {$YSP + $k*$TP}] $XPL $XPR }
-shields $YSP $XPL [expr {$XPR + 0.8}] [expr {$XPR + 0.65}] [expr {([lindex $VRC 0]+[lindex $VRC 1])/2}]
+for {set k 0} {$k < 5} {incr k} { M3H [expr {$YSP + $k*$TPN}] $XPL $XPR }
+guards $YSP $TPN $XPL [expr {$XPR + 0.8}] [expr {$XPR + 0.65}] [expr {([lindex $VRC 0]+[lindex $VRC 1])/2}]
 
 # ---- PMOS array ----------------------------------------------------------------------------------
 set gy [lindex [T mps G] 1]
@@ -259,7 +281,7 @@ for {set i 0} {$i < 12} {incr i} {
     }
     V1 $xs $ys; M2V $xs $ys $yvr; V1 $xs $yvr
     V1 $xd $yd; M2V $xd [expr {$YSP - 0.2}] $yd
-    V2 $xd [expr {$YSP + ($u-1)*$TP}]
+    V2 $xd [expr {$YSP + ($u-1)*$TPN}]
 }
 set bxl [expr {[lindex $px 1] - 1.3}]; set bxr [expr {[lindex $px 10] + 1.6}]
 R metal1 $bxl [expr {$YD + $gy - 0.02}] $bxr [expr {$ybp + 0.275}]
@@ -288,7 +310,7 @@ L VSS metal1 [expr {$XLO + 0.5}] [expr {([lindex $VSS0 0]+[lindex $VSS0 1])/2}] 
 L VR  metal1 [expr {$XLO + 0.5}] $yvr 1
 L IBN metal1 0 $ybar 4
 L VBP metal1 0 $ybp 3
-L RING metal3 [expr {$XML + 0.3}] [expr {$YNM + 4*$TP}] 5
+L RING metal3 [expr {$ringx + 0.3}] [expr {$YNM + [lindex $nrow 4]*$TPM}] 5
 
 select top cell
 puts "ring_core bbox [box values]"
