@@ -248,6 +248,65 @@ commit named in signoff/pending.
   (was 1.36 %), fvf_reg 0.79 %; inside the ring the NMOS switches give 1.57 % and the PMOS switches
   0.72 %. The switches set this floor and are fixed by the curvature choice above.
 
+## ring_core layout
+
+`make layout` draws the core with the kit's Magic generators (layout/ring_core.tcl) into
+build/ring_core.gds; `signoff run signoff/ring_core.toml --only drc,lvs,pex` judges it against
+netlist/ring_core.spice without its CW* lines (build/ring_core_lvs.spice, written by `make layout`).
+Floor plan, bottom to top: VSS rail on a substrate tie; NMOS starving array D 1 2 3 4 5 ND 5 4 3 2 1 D
+(w 2 l 2, common centroid about the mirror diode) with its IBN gate bar; channel N (s1..s5); the
+stages' NMOS (MNI, XCN) on a tied VSS rail; channel M (ring nodes); the stages' PMOS (MPI, XCP) on a
+tied VR rail; channel P (p1..p5); PMOS starving array D 1 2 3 4 5 5 4 3 2 1 D (w 2 l 1) with its VBP
+gate bar; VR rail on a well tie. XCBN sits left of the NMOS array, XCBP right of the PMOS array; IBN
+and VBP stay on their bars at the outer edges, away from the ring nodes (IBN or VBP to any ring node:
+under 4 aF). Dummies have D, S and G on their rail; LVS drops them (33 devices match). Tracks are
+Metal3, verticals Metal2; every vertical that meets a channel spans all of it, and every track of a
+channel has the same length, so the s, p and n nodes each see the same wire. Result (`signoff run
+signoff/ring_core.toml --only drc,lvs,pex` on commit 733a0ab): KLayout DRC 0 violations (LU.b included), LVS match, area 2,226 um2, wiring 132.8 fF.
+doc/ring_core_layout.png is tools/layout_png.py's picture of that layout (commit 733a0ab).
+
+- **Stale cells under the generator.** A second run loaded the first run's .mag cells from build/
+  and the generators drew over them (Magic: "Can't place a cell on an exact copy of itself", 306
+  DRC errors of doubled devices). Fix: the script deletes build/*.mag first and never saves the
+  device cells; only the GDS is written.
+- **Gate contact on the rail side (M1.b).** The load caps' source and drain straps to their rail
+  passed 0.1 um from the gate contact, which a first probe had put on the wrong side (the nmos
+  generator's topc draws the contact above the channel, botc below, as for the pmos). Fix: each cell
+  is generated with its gate away from its rail, and the script stops if a G label lies on the other
+  side.
+- **Tie rows (Cnt.c).** Active enclosed the tie contacts by 0.05 um (rule 0.07) in the stage rows'
+  ties. Fix: 0.1 um.
+- **Port labels moved off metal.** VSS and VR, placed over the tie contacts, were moved by Magic
+  onto psubdiffcont/nsubdiffcont. Fix: both labels sit at the rails' ends, past the ties.
+- **M1.b/M1.e beside XCBN.** The VSS strap from the bottom rail to the stage row ran 0.1 um from
+  XCBN's source strip (same net, but only through the rail). Fix: XCBN 1 um further left.
+- **LVS: 20 nets against 19.** XCBP's outer source strip ended past the VR rail, whose length was a
+  fixed number; "VR lacks 1 sg13_lv_pmos source/drain". Fix: the outer rails run from XCBN to XCBP,
+  computed from the placed cells.
+- **M3.b notch.** The guard-track comb (0.3 um) widened to a 0.4 um via pad 0.15 um below a guard
+  track: a notch (KLayout M3.b; Magic reported it too). Fix: the comb is as wide as the pad.
+- **Ring-node capacitance, equal and smaller** (Magic extraction, `signoff extract`, wiring to all
+  nets, fF). Five full-width tracks (33 um) in order n1..n5: 9.15 / 11.00 / 11.00 / 11.00 / 9.19,
+  unequal because the outer tracks have one neighbour, and 4.6 to 7.2 fF of it between ring
+  nodes. A rail track between every pair: equal within 0.8 % but 15.7 to 15.9 fF. Kept: stages
+  folded in the order 1 5 2 4 3, so that no node runs back across the row, every track drawn to the
+  longest one's length (16.4 um), one guard track on VSS outside each channel, and the rows n1 n3 n5
+  n2 n4, so that tracks side by side carry nodes two stages apart (nearly in phase) and never a
+  stage's input beside its output: 7.75 / 7.61 / 7.09 / 7.94 / 7.25; between opposite-switching
+  neighbours 0.67 to 1.30 fF (the columns' verticals). A 0.7 um track pitch (from 1.0) did not help:
+  7.0 to 8.7 fF, 18.46 MHz. s1..s5 8.9 to 9.3 fF, p1..p5 8.2 to 8.9 fF (the 1-D arrays are 40 um
+  wide).
+- **The drawn core is 3.6 % slower than the schematic with its estimates** (the ring bench's run
+  function alone, typ, ideal 5 uA bias, V_R 0.95 V, on the extraction of commit 733a0ab, netlist
+  given through SIGNOFF_NETLIST; not yet a row):
+  19.182 MHz schematic with CW*, 18.482 MHz extracted at 27 C (19.279 / 18.600 at 85 C, 19.068 /
+  18.360 at -20 C), so the slope over -20..85 C goes from +104 to +124 ppm/K. Cause: each ring node
+  carries 7.1 to 7.9 fF of wire against the 2.5 fF estimated (three 9 to 11 um verticals and a
+  16 um track, against the 25 um of the estimate). Removing only the ring nodes' extracted
+  capacitors gives 20.93 MHz; removing only the s and p nodes' gives 18.29 MHz (those slow nothing).
+  Not fixed here: the extraction part of the layout issue sets C_L (XCN/XCP) or the trim centre for
+  the drawn core; about 1.6 % of f per fF on every ring node.
+
 ## ptat_gen
 
 - **Operating points at 85 C.** Each temperature run as its own `op` from the same nodeset met
