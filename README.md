@@ -94,7 +94,9 @@ design notes, with its misses on `signoff/pending`.
                     # temperature and supply that the corners leave out (outside CI), JOBS at a time
     make netlist    # xschem/CELL.sch -> netlist/CELL.spice (generated; fails on a missing symbol)
     make test       # pytest suite and the clock-ready counter's bench
-    make layout | pex | model | sweep-long   # not built yet: they say so and fail
+    make layout     # Magic Tcl layout of the ring core (layout/ring_core.tcl) -> build/ring_core.gds;
+                    # then `signoff run signoff/ring_core.toml` for DRC, LVS and extraction
+    make pex | model | sweep-long            # not built yet: they say so and fail
 
 The test command of this project, run by `.ci/run`:
 
