@@ -87,8 +87,8 @@ design notes, with its misses on `signoff/pending`.
 
 The ring core (the five stages and their bias mirror, starving devices in common-centroid rows) is
 drawn by `make layout` (layout/ring_core.tcl, Magic) and checked by `signoff run
-signoff/ring_core.toml`: DRC 0, LVS match, area 2,226.2 µm² and 132.8 fF of wiring (run of the
-commit that merged the layout, 81e880c). The whole-circuit benches still simulate the schematic
+signoff/ring_core.toml`: DRC 0, LVS match, area 2,226.2 µm² and 132.8 fF of wiring (`make layout`
+and `signoff run signoff/ring_core.toml --only drc,lvs,pex` on commit a07ffa5). The whole-circuit benches still simulate the schematic
 (on `signoff/pending`). The rest of the IP is not drawn, and its area is not yet estimated.
 
 ![ring core layout](doc/ring_core_layout.png)
