@@ -5,7 +5,7 @@ CORNER ?=
 TEMP   ?=
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: typ corners crossings netlist test rtl deps logic layout pex model sweep-long clean
+.PHONY: typ corners crossings netlist test rtl deps logic gds layout pex model sweep-long clean
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
@@ -44,7 +44,10 @@ test: deps rtl
 # LVS compares (signoff/ring_core.toml): the drawn wires replace them. Check: signoff run
 # signoff/ring_core.toml --only drc,lvs,pex
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout:
+# make gds: the Magic run alone (GDS, LVS netlist, Magic's DRC count printed); make layout adds
+# Magic's DRC as a gate. The layout fault (signoff/ring_core.toml) builds with make gds, since
+# Magic's own LU.b check would stop make layout before signoff's KLayout DRC could judge it.
+gds:
 	@mkdir -p build
 	grep -q '^CW' netlist/ring_core.spice
 	grep -v '^CW' netlist/ring_core.spice > build/ring_core_lvs.spice
@@ -52,7 +55,10 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/ring_core.tcl </dev/null >build/ring_core_magic.log 2>&1 \
 	  || { cat build/ring_core_magic.log; exit 1; }
 	@grep -E '^ring_core bbox|^magic_drc_errors' build/ring_core_magic.log
-	@grep -q '^magic_drc_errors = 0$$' build/ring_core_magic.log && test -s build/ring_core.gds
+	@test -s build/ring_core.gds
+
+layout: gds
+	@grep -q '^magic_drc_errors = 0$$' build/ring_core_magic.log
 
 pex model sweep-long:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1

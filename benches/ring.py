@@ -5,6 +5,7 @@ regulator's follower PMOS (w=2u l=1u) hung from an ideal V_R, so both halves are
 temperature-independent current. Prints, for the corner: f at -20..85 C, the intrinsic slope
 (ppm/K, linear fit of ln f), the curvature b (ppm/K^2, quadratic fit), d ln f/dV_SG,P and
 d ln f/dV_R (%/mV, +-1 mV and +-10 mV at the corner's temperature), and f at V_R 0.90/0.95/1.00 V.
+With --f27, one run only: f at 27 C and V_R 0.95 V (the drawn core's row, signoff/ring_core.toml).
 """
 import sys
 from pathlib import Path
@@ -51,7 +52,17 @@ def one(args):
 
 
 def main(argv=None):
+    argv = list(sys.argv[1:] if argv is None else argv)
+    f27 = "--f27" in argv
+    if f27:
+        argv.remove("--f27")
     name, c, seed, out = spice.bench_corner(argv, "ring_core alone on ideal sources")
+    if f27:
+        _, f, _ = one((name, c, seed, out, "t27", 27, 0.95, 0.0))
+        print(f"f_27c_mhz = {f / 1e6:.4f}")
+        print("runs = 1")
+        print(f"cpu_s = {spice.cpu_total():.1f}")
+        return 0
     t0 = c["temp"]
     runs = [(name, c, seed, out, f"t{t}", t, 0.95, 0.0) for t in TEMPS]
     runs += [(name, c, seed, out, k, t0, vr, dv) for k, vr, dv in

@@ -7,28 +7,32 @@ from collections import defaultdict
 from pathlib import Path
 
 
-def main(out):
-    spec = Path(out) / "spec"
-    if not spec.is_dir():
-        print(f"cpu_report: {spec} not found", file=sys.stderr)
-        return 1
+def main(*outs):
+    """CPU per bench of each signoff run folder given, then the sum over all of them."""
     cpu, runs = defaultdict(float), defaultdict(int)
-    for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
-        for point in bench.iterdir():
-            for log in point.glob("*.log"):
-                text = log.read_text(errors="replace")
-                for x in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text):
-                    cpu[bench.name] += float(x)
-                total = re.findall(r"(?m)^cpu_s = ([0-9.eE+-]+)", text)
-                n = re.findall(r"(?m)^runs = (\d+)", text)
-                per = re.findall(r"(?m)^cpu_s_per_run = ([0-9.eE+-]+)", text)
-                if total:
-                    cpu[bench.name] += float(total[-1])
-                elif n and per:
-                    cpu[bench.name] += int(n[-1]) * float(per[-1])
-            runs[bench.name] += 1
+    for out in outs:
+        spec = Path(out) / "spec"
+        if not spec.is_dir():
+            print(f"cpu_report: {spec} not found", file=sys.stderr)
+            return 1
+        tag = Path(out).name
+        for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
+            key = f"{tag}/{bench.name}"
+            for point in bench.iterdir():
+                for log in point.glob("*.log"):
+                    text = log.read_text(errors="replace")
+                    for x in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", text):
+                        cpu[key] += float(x)
+                    total = re.findall(r"(?m)^cpu_s = ([0-9.eE+-]+)", text)
+                    n = re.findall(r"(?m)^runs = (\d+)", text)
+                    per = re.findall(r"(?m)^cpu_s_per_run = ([0-9.eE+-]+)", text)
+                    if total:
+                        cpu[key] += float(total[-1])
+                    elif n and per:
+                        cpu[key] += int(n[-1]) * float(per[-1])
+                runs[key] += 1
     if not runs:
-        print(f"cpu_report: no bench runs under {spec}", file=sys.stderr)
+        print(f"cpu_report: no bench runs under {', '.join(map(str, outs))}", file=sys.stderr)
         return 1
     for name in sorted(runs):
         print(f"ci: bench {name}: {runs[name]} corner/sample runs, {cpu[name]:.0f} s CPU")
@@ -38,4 +42,7 @@ def main(out):
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1]))
+    if len(sys.argv) < 2:
+        print("usage: cpu_report.py SIGNOFF_RUN_FOLDER [...]", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(*sys.argv[1:]))
