@@ -88,8 +88,11 @@ design notes, with its misses on `signoff/pending`.
 The ring core (the five stages and their bias mirror, starving devices in common-centroid rows) is
 drawn by `make layout` (layout/ring_core.tcl, Magic) and checked by `signoff run
 signoff/ring_core.toml`: DRC 0, LVS match, area 2,226.2 µm² and 132.8 fF of wiring (`make layout`
-and `signoff run signoff/ring_core.toml --only drc,lvs,pex` on commit a07ffa5). The whole-circuit benches still simulate the schematic
-(on `signoff/pending`). The rest of the IP is not drawn, and its area is not yet estimated.
+and `signoff run signoff/ring_core.toml --only drc,lvs,pex` on commit a07ffa5). On the ring bench (ideal 5 µA bias, 27 C) the drawn core runs at
+18.48 / 15.95 / 20.62 MHz at typ / slow / fast, 3.6 % under the schematic's 19.18 MHz at typ (its
+ring nodes carry 7.1 to 7.9 fF of wiring against the 2.5 fF estimate): rows f_ring_* of
+`signoff/ring_core.toml`, unmet and on `signoff/pending`. The whole-circuit benches still simulate
+the schematic (on `signoff/pending`). The rest of the IP is not drawn, and its area is not yet estimated.
 
 ![ring core layout](doc/ring_core_layout.png)
 

@@ -307,6 +307,18 @@ doc/ring_core_layout.png is tools/layout_png.py's picture of that layout (commit
   Not fixed here: the extraction part of the layout issue sets C_L (XCN/XCP) or the trim centre for
   the drawn core; about 1.6 % of f per fF on every ring node.
 
+- **The layout fault cannot be built by `make layout`.** Magic's own DRC (LU.b among its rules) stops
+  `make layout` on any move of the substrate ties (29 errors), so signoff's KLayout DRC would never
+  see the faulty GDS. Fix: `make gds` is the Magic run alone and `make layout` adds Magic's DRC as
+  a gate; the fault ring_core_ties builds with `make gds`, and signoff's drc fails on it with 10
+  LU.b violations (by hand on a copy; faults check of the ring_core configuration, commit d39389b).
+- **The drawn core against its schematic (rows f_ring_*).** Ring bench, ideal 5 uA bias, V_R 0.95 V,
+  27 C: 18.482 / 15.951 / 20.620 MHz drawn against 19.18 / 16.74 / 21.16 MHz schematic at typ /
+  slow / fast (signoff run of signoff/ring_core.toml, commit d39389b). A match with C_L 1.80u and
+  the extracted wire loads in the schematic (branch ring-core-c180: 19.232 / 16.581 / 21.478 MHz
+  drawn) leaves the schematic 1.3 to 2.3 % slower, because signoff's extraction sets pre_layout=0
+  while the schematic keeps the kit's pre-layout estimates, and wire capacitance does not follow the
+  process corner as gate capacitance does; not merged until the trim is re-centred on the drawn core.
 ## ptat_gen
 
 - **Operating points at 85 C.** Each temperature run as its own `op` from the same nodeset met
