@@ -141,9 +141,11 @@ def ramp(name, c, seed, out):
         raise measure.MeasureError(f"RDY never rose in {stop * 1e6:.2f} us (VDD at {V_OK} V from {t_ok * 1e6:.2f} us)")
     vdd_at = float(np.interp(t_rdy, t, d["v(vdd)"]))
     t_up = crossing(t, d["v(up)"], 0.5 * vc)
+    if t_up is None:
+        raise measure.MeasureError("RDY rose but UP never crossed VDD/2: the waveform is not the circuit's")
     err, t_ref = period_error(t, d["v(clk)"], t_rdy, stop - T_REF)
     end_state(t, d, stop - T_REF)
-    print(f"up_at_vdd_v = {float(np.interp(t_up, t, d['v(vdd)'])) if t_up else float('nan'):.4f}")
+    print(f"up_at_vdd_v = {float(np.interp(t_up, t, d['v(vdd)'])):.4f}")
     print(f"rdy_at_vdd_v = {vdd_at:.4f}")
     print(f"t_ready_ramp_us = {(t_rdy - t_ok) * 1e6:.4f}")
     print(f"ramp_err_pct = {err:.4f}")
