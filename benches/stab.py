@@ -255,11 +255,11 @@ def top_copy(top_text):
 
 
 def cells_source(cell):
-    """The text that holds the leaf cell: signoff's netlist when it runs us, else netlist/CELL.spice."""
+    """The text that holds the leaf cell: signoff's netlist when it runs us, else spice.leaf_path's."""
     env = os.environ.get("SIGNOFF_NETLIST")
-    path = Path(env) if env else spice.ROOT / "netlist" / f"{cell}.spice"
+    path = Path(env) if env else spice.leaf_path(cell)
     if not path.exists():
-        raise spice.SimError(f"{path} is missing" + ("" if env else ": run 'make netlist'"))
+        raise spice.SimError(f"{path} is missing")
     return path.read_text()
 
 

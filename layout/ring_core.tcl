@@ -62,8 +62,8 @@ mkdev mns  sg13_lv_nmos {w 2 l 2 topc 0 botc 1}       ;# XMNS, XMND, NMOS dummie
 mkdev mps  sg13_lv_pmos {w 2 l 1 topc 1 botc 0}       ;# XMPS, PMOS dummies: gate above
 mkdev mni  sg13_lv_nmos {w 0.15 l 0.13 topc 1 botc 0} ;# XMNI: gate above
 mkdev mpi  sg13_lv_pmos {w 0.3 l 0.13 topc 0 botc 1}  ;# XMPI: gate below
-mkdev cn   sg13_lv_nmos {w 1.88 l 2 topc 1 botc 0}    ;# XCN: gate above
-mkdev cp   sg13_lv_pmos {w 1.88 l 2 topc 0 botc 1}    ;# XCP: gate below
+mkdev cn   sg13_lv_nmos {w 1.80 l 2 topc 1 botc 0}    ;# XCN: gate above (C_L, width as netlist/ring_core.spice)
+mkdev cp   sg13_lv_pmos {w 1.80 l 2 topc 0 botc 1}    ;# XCP: gate below (C_L, width as netlist/ring_core.spice)
 mkdev cbn  sg13_lv_nmos {w 5 l 5 topc 1 botc 0}       ;# XCBN: gate above
 mkdev cbp  sg13_lv_pmos {w 10 l 10 topc 0 botc 1}     ;# XCBP: gate below
 proc T {c t} { global dev; return [dict get $dev $c $t] }

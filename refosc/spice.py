@@ -111,7 +111,7 @@ def models_text(corner_name=None, seed=None):
 
 
 def cells_text():
-    """Leaf cells (signoff's $SIGNOFF_NETLIST when set, else netlist/CELL.spice) and the top."""
+    """Leaf cells (signoff's $SIGNOFF_NETLIST when set, else leaf_path's files) and the top."""
     path = os.environ.get("SIGNOFF_NETLIST")
     if path:
         body = Path(path).read_text()
@@ -119,12 +119,7 @@ def cells_text():
             raise SimError(f"SIGNOFF_NETLIST {path} is empty")
         lines = [f".include {path}"]
     else:
-        lines = []
-        for cell in LEAVES:
-            f = ROOT / "netlist" / f"{cell}.spice"
-            if not f.exists():
-                raise SimError(f"{f} is missing: run 'make netlist'")
-            lines.append(f".include {f}")
+        lines = [f".include {leaf_path(cell)}" for cell in LEAVES]
     lines.append(f".include {ROOT / 'netlist' / 'refosc.spice'}")
     return "\n".join(lines)
 
@@ -189,7 +184,7 @@ def main(argv=None):
     title, _, rest = src.partition("\n")
     # only the leaf cells that the deck instantiates (an X line naming the cell)
     used = [c for c in LEAVES if re.search(rf"(?im)^x\S*\s.*\s{c}(\s|$)", rest)]
-    cells = [f".include {ROOT / 'netlist' / (c + '.spice')}" for c in used]
+    cells = [f".include {leaf_path(c)}" for c in used]
     if re.search(r"(?im)^x\S*\s.*\srefosc(\s|$)", rest):
         cells = [cells_text()]
     deck = "\n".join([title, models_text(a.corner), f".temp {temp}", f".param vdd={vdd}", *cells, rest])
@@ -251,10 +246,30 @@ def leaf_text(names):
     if path:
         Path(path).read_text()
         return f".include {path}"
-    for c in names:
-        if not (ROOT / "netlist" / f"{c}.spice").exists():
-            raise SimError(f"netlist/{c}.spice is missing: run 'make netlist'")
-    return "\n".join(f".include {ROOT / 'netlist' / (c + '.spice')}" for c in names)
+    return "\n".join(f".include {leaf_path(c)}" for c in names)
+
+
+# The drawn cells whose extraction a project run can simulate in place of the schematic, and where
+# `make extract` (signoff extract) writes it.
+DRAWN = {"ring_core": ROOT / "build" / "extracted" / "ring_core.spice"}
+
+
+def leaf_path(cell):
+    """The netlist of a leaf cell for a run outside signoff: netlist/CELL.spice, or for a drawn cell
+    its extraction when REFOSC_CORE=extracted (as signoff simulates it). Any other value of
+    REFOSC_CORE, or a missing file, is an error."""
+    core = os.environ.get("REFOSC_CORE", "schematic")
+    if core not in ("schematic", "extracted"):
+        raise SimError(f"REFOSC_CORE={core!r}: it is 'schematic' or 'extracted'")
+    if core == "extracted" and cell in DRAWN:
+        path = DRAWN[cell]
+        if not path.exists():
+            raise SimError(f"{path} is missing: run 'make extract'")
+        return path
+    path = ROOT / "netlist" / f"{cell}.spice"
+    if not path.exists():
+        raise SimError(f"netlist/{cell}.spice is missing: run 'make netlist'")
+    return path
 
 
 def read_wrdata(path):

@@ -72,3 +72,21 @@ def test_make_crossings_refuses_an_unknown_crossing(capsys):
     from refosc import crossings
     assert crossings.main(["--crossing", "nokit"]) == 2
     assert "unknown crossing 'nokit'" in capsys.readouterr().err
+
+
+def test_core_choice(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("REFOSC_CORE", raising=False)
+    assert spice.leaf_path("ring_core") == spice.ROOT / "netlist" / "ring_core.spice"
+    fake = tmp_path / "ring_core.spice"
+    monkeypatch.setitem(spice.DRAWN, "ring_core", fake)
+    monkeypatch.setenv("REFOSC_CORE", "extracted")
+    with pytest.raises(spice.SimError, match="make extract"):
+        spice.leaf_path("ring_core")
+    fake.write_text(".subckt ring_core VR VSS VBP IBN RING\n.ends\n")
+    assert spice.leaf_path("ring_core") == fake
+    assert f".include {fake}" in spice.cells_text()
+    assert spice.leaf_path("iref") == spice.ROOT / "netlist" / "iref.spice"   # not drawn: schematic
+    monkeypatch.setenv("REFOSC_CORE", "layout")
+    with pytest.raises(spice.SimError, match="'schematic' or 'extracted'"):
+        spice.leaf_path("ring_core")

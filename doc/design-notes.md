@@ -252,7 +252,8 @@ commit named in signoff/pending.
 
 `make layout` draws the core with the kit's Magic generators (layout/ring_core.tcl) into
 build/ring_core.gds; `signoff run signoff/ring_core.toml --only drc,lvs,pex` judges it against
-netlist/ring_core.spice without its CW* lines (build/ring_core_lvs.spice, written by `make layout`).
+netlist/ring_core.spice (until the layout key of signoff/refosc.toml, against that netlist without
+its estimated wire loads CW*, which are gone now).
 Floor plan, bottom to top: VSS rail on a substrate tie; NMOS starving array D 1 2 3 4 5 ND 5 4 3 2 1 D
 (w 2 l 2, common centroid about the mirror diode) with its IBN gate bar; channel N (s1..s5); the
 stages' NMOS (MNI, XCN) on a tied VSS rail; channel M (ring nodes); the stages' PMOS (MPI, XCP) on a
@@ -319,6 +320,19 @@ doc/ring_core_layout.png is tools/layout_png.py's picture of that layout (commit
   drawn) leaves the schematic 1.3 to 2.3 % slower, because signoff's extraction sets pre_layout=0
   while the schematic keeps the kit's pre-layout estimates, and wire capacitance does not follow the
   process corner as gate capacitance does; not merged until the trim is re-centred on the drawn core.
+- **The whole circuit on the drawn core.** ring_core has its layout key in signoff/refosc.toml, so
+  every whole-circuit bench simulates the extraction (capacitance only); the schematic lost its
+  wire-load estimates CW* and keeps C_L 1.80u (branch ring-core-c180's first commit). The drawn
+  core: 19.232 / 16.581 / 21.478 MHz on the ring bench (rows f_ring_* met, signoff run of
+  signoff/ring_core.toml on the working tree after that change). Trimmed whole circuit on it
+  (`signoff sim signoff/refosc.toml trim --corner X --samples 0`, same tree): typ SL 3 TR 15,
+  19.976 MHz, drift 0.104 %; slow SL 5 TR 28, 20.015 MHz; fast SL 2 TR 2, 19.958 MHz. The drawn
+  core's spread over process is wider than the schematic's (-13.8 / +11.7 % against -12.7 / +10.3 %
+  at slow / fast), so slow and fast sit one and zero codes inside tr_spare (2..29): the spread
+  (26 codes) leaves one code of the 27 in 2..29, and typ's TR 15 splits it; moving C_L moves all
+  corners together and cannot widen it. The trim needs no other re-centring; the codes' margin at
+  slow and fast is the trim-3sigma row on `signoff/pending`. The ring alone at fast: curvature
+  -1.266 ppm/K^2 on the drawn core (ring_curvature stays on `signoff/pending`); +0.918 at slow.
 ## ptat_gen
 
 - **Operating points at 85 C.** Each temperature run as its own `op` from the same nodeset met
