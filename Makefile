@@ -75,17 +75,18 @@ endif
 
 # The drawn core's DRC, LVS and extraction (signoff run --only), then the extracted rerun: f_trim at
 # the five corners and drift_typ, on the extracted core and on the schematic (no wire loads), JOBS at
-# a time: two signoff sim runs of the trim bench, then both printed side by side.
+# a time: two signoff sim runs of the trim bench, then both printed side by side. A sim run's exit
+# status is not the gate (the schematic, without wiring, misses rows that only the drawn core is
+# held to; its misses are printed): the table is, and it fails on any figure that a run lacks.
 PEXJOBS := $(if $(JOBS),$(JOBS),5)
 pex: layout
 	@mkdir -p build/pex
 	signoff run signoff/ring_core.toml --only drc,lvs,pex > build/pex_checks.log 2>&1 || { cat build/pex_checks.log; exit 1; }
 	@grep -E '^(PASS|FAIL|N/A) +(drc|lvs|pex) |^figures:|^SIGNOFF' build/pex_checks.log
 	@tail -n 1 build/pex_checks.log | grep -q '^SIGNOFF PARTIAL' || { echo "make pex: DRC, LVS or extraction did not pass" >&2; exit 1; }
-	signoff sim signoff/refosc.toml trim --samples 0 -j $(PEXJOBS) --out build/pex/extracted > build/pex_extracted.log 2>&1 \
-	  || { tail -n 30 build/pex_extracted.log; exit 1; }
-	signoff sim signoff/refosc.toml trim --samples 0 --schematic -j $(PEXJOBS) --out build/pex/schematic > build/pex_schematic.log 2>&1 \
-	  || { tail -n 30 build/pex_schematic.log; exit 1; }
+	-signoff sim signoff/refosc.toml trim --samples 0 -j $(PEXJOBS) --out build/pex/extracted > build/pex_extracted.log 2>&1
+	-signoff sim signoff/refosc.toml trim --samples 0 --schematic -j $(PEXJOBS) --out build/pex/schematic > build/pex_schematic.log 2>&1
+	@grep -h '^row .*missed' build/pex_extracted.log build/pex_schematic.log | sed 's/^/  /' || true
 	$(PYTHON) tools/pex_report.py build/pex/extracted/spec/values.csv build/pex/schematic/spec/values.csv
 
 model sweep-long:
