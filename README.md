@@ -38,61 +38,73 @@ principle against the architecture; the design review's cases are in doc/design_
 
 ## Results
 
-Figures of the signoff run of the CI on a clean clone of commit 62e8fa4 (`signoff run
-signoff/refosc.toml`, schematic netlists with estimated wire loads, no layout; SIGNOFF OPEN, with
-every open row on `signoff/pending`; both planted faults caught). CPU seconds summed over all
-benches in that run: 5,260 (trim 3,218, startup 450, ramp 354, extremes 330, plateaus 235,
-brownout 203, line 148, detector 97, ring 85, stab 41, pd 38, rest 30, headroom 29).
+Figures of the signoff run of the CI on a clean clone of commit 1359d9a (`signoff run
+signoff/refosc.toml`, every whole-circuit bench on the drawn ring core's extraction; SIGNOFF OPEN,
+with every open row on `signoff/pending`; both planted faults caught). signoff's table labels the
+rows "met on the schematic" because the six other cells have no layout (the specification draws
+only the core); each run's cells.spice holds the core as "ring_core, extracted by Magic". CPU
+seconds summed over all benches in that CI: 6,347 (trim 3,689, startup 696, ramp 448, extremes
+389, plateaus 286, brownout 252, line 168, ring 131, detector 107, pd 57, stab 47, headroom 37,
+rest 34, ring_core's ring 6), with three other jobs running on the machine (5,245 in the quieter
+CI of 29f64a5 on the schematic).
 
 | row | limit | typ | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
-| f after trim (MHz) | 19.8 – 20.2 | 19.948 | 19.944 | 19.951 | 20.033 | 20.030 |
-| trimmed TR (at least 2 codes spare) | 2 – 29 | 15 | 27 | 3 | 14 | 19 |
-| chosen SL (at least 1 code spare) | 1 – 6 | 4 | 6 | 2 | 4 | 3 |
-| largest R1 step (%) | ≤ 1.5 | 0.956 | 0.920 | 0.978 | 0.919 | 0.983 |
-| drift −20..85 C (%) | ≤ 1.0 | 0.153 | 0.080 | 0.241 | 0.100 | 0.147 |
-| curvature b of f(T) (ppm/K²) | ±1.0 | +0.092 | −0.114 | +0.360 | −0.126 | +0.447 |
-| 1.14 → 1.26 V after trim, corner's temperature (%) | ≤ 0.8 | 0.224 | 0.277 | 0.187 | 0.250 | 0.168 |
-| 1.14 → 1.26 V after trim, −20 C / 85 C (%) | ≤ 0.8 | 0.219 / 0.257 | 0.277 / 0.302 | 0.135 / 0.187 | 0.241 / 0.267 | 0.158 / 0.191 |
-| 1.14 → 1.26 V at mid codes, line bench (%) | ≤ 0.8 | 0.200 | 0.245 | 0.177 | 0.225 | 0.187 |
-| EN to clock-ready (µs) | ≤ 3.0 | 2.150 | 2.357 | 1.992 | 2.148 | 2.153 |
-| period error after ready (%) | ≤ 1.0 | 0.067 | 0.015 | 0.112 | 0.084 | 0.080 |
+| f after trim, extracted core (MHz) | 19.8 – 20.2 | 19.976 | 20.015 | 19.958 | 20.001 | 19.928 |
+| trimmed TR (at least 2 codes spare) | 2 – 29 | 15 | 28 | 2 | 14 | 18 |
+| chosen SL (at least 1 code spare) | 1 – 6 | 3 | 5 | 2 | 3 | 2 |
+| largest R1 step (%) | ≤ 1.5 | 0.951 | 0.928 | 0.966 | 0.917 | 0.976 |
+| drift −20..85 C (%) | ≤ 1.0 | 0.104 | 0.024 | 0.078 | 0.118 | 0.315 |
+| curvature b of f(T) (ppm/K²) | ±1.0 | +0.142 | −0.017 | +0.252 | −0.039 | +0.474 |
+| 1.14 → 1.26 V after trim, corner's temperature (%) | ≤ 0.8 | 0.242 | 0.286 | 0.198 | 0.255 | 0.171 |
+| 1.14 → 1.26 V after trim, −20 C / 85 C (%) | ≤ 0.8 | 0.215 / 0.255 | 0.286 / 0.301 | 0.152 / 0.198 | 0.254 / 0.274 | 0.155 / 0.190 |
+| 1.14 → 1.26 V at mid codes, line bench (%) | ≤ 0.8 | 0.208 | 0.254 | 0.188 | 0.236 | 0.198 |
+| EN to clock-ready (µs) | ≤ 3.0 | 2.118 | 2.341 | 1.951 | 2.170 | 2.168 |
+| period error after ready (%) | ≤ 1.0 | 0.095 | 0.039 | 0.151 | 0.058 | 0.067 |
 | runs at the code extremes that failed (of 8) | 0 | 0 | 0 | 0 | 0 | 0 |
-| supply current (µA) | ≤ 160 (typ) | 91.17 | | | | |
+| supply current (µA) | ≤ 160 (typ) | 91.25 | | | | |
 | power-down current (µA) | ≤ 1.0 (fast, 85 C) | | | 0.624 | | |
-| phase margin: opamp / fvf_reg no load / 33 µA / iref loop (deg) | ≥ 60 / 45 / 45 / 45 | 67.8 / 57.4 / 100.0 / 63.6 | 69.0 / 60.1 / 99.8 / 65.7 | 66.8 / 55.9 / 100.4 / 62.1 | 67.8 / 57.7 / 100.1 / 64.5 | 67.8 / 57.3 / 99.9 / 62.9 |
+| phase margin: opamp / fvf_reg no load / 33 µA / iref loop (deg) | ≥ 60 / 45 / 45 / 45 | 67.8 / 57.8 / 100.1 / 63.6 | 69.0 / 60.5 / 99.8 / 65.7 | 66.8 / 56.3 / 100.7 / 62.1 | 67.8 / 58.1 / 100.2 / 64.5 | 67.9 / 57.7 / 100.0 / 62.9 |
 | headroom at 1.14 V: ptat_gen / opamp / iref (mV) | ≥ 50 | 194 / 112 / 71 | 195 / 142 / 64 | 191 / 76 / 57 | 195 / 134 / 75 | 194 / 91 / 61 |
 | headroom at 1.14 V: fvf_reg pass device (mV) | ≥ 50 | 21.8 (unmet) | −24.1 (unmet) | 67.7 | 40.4 (unmet) | 4.8 (unmet) |
 | supply detector: rising trip, worst of −20/27/85 C (V) | ≤ 1.11 | 1.103 | 1.109 | 1.099 | 1.103 | 1.103 |
 | detector: trip above the regulation supply (mV) | ≥ 0 | 20.2 | 25.8 | 12.2 | 16.1 | 23.6 |
 | EN rising at 1.00/1.05 V: runs with a false UP (of 6) | 0 | 6 (unmet) | 5 (unmet) | 5 (unmet) | 5 (unmet) | 6 (unmet) |
 | forced rest states that did not start | 0 | 0 | 0 | 0 | 0 | 0 |
-| 10 µs ramp: clock-ready after VDD = 1.14 V (µs) | 0 – 3 | 2.264 | 2.525 | 2.010 | | |
-| brown-out to 0.8 V: ready again (µs) | ≤ 3 | | 2.784 | 2.072 | | |
+| 10 µs ramp: clock-ready after VDD = 1.14 V (µs) | 0 – 3 | 2.231 | 2.575 | 1.987 | | |
+| brown-out to 0.8 V: ready again (µs) | ≤ 3 | | 2.798 | 2.033 | | |
 | quasi-static plateaus 0.80–1.14 V with UP or RDY and f off by > 1 % | 0 | 0 | 0 | 0 | | |
-| ring_core alone, curvature (ppm/K²) | ±1.0 | −0.355 | +0.818 | −1.278 (unmet) | −0.381 | −0.152 |
+| ring_core alone (drawn), curvature (ppm/K²) | ±1.0 | −0.276 | +0.918 | −1.266 (unmet) | −0.283 | −0.088 |
 | model error (%) | ≤ 0.5 | not built | | | | |
 
-Over the 30 mismatch samples at typ: drift 0.028 – 0.283 % (limit 1.5), trimmed TR 9 – 20, SL
-2 – 5, and a sigma of the untrimmed f at mid codes of 2.33 % (stretch row, at most 3 %). The period
-error after each supply case is under 0.07 %. `make crossings` (outside CI) is recorded in the
-design notes, with its misses on `signoff/pending`.
+Over the 30 mismatch samples at typ: drift 0.032 – 0.230 % (limit 1.5), trimmed TR 10 – 19, SL
+1 – 5, and a sigma of the untrimmed f at mid codes of 2.05 % (stretch row, at most 3 %). The period
+error after each supply case is under 0.07 %. The stretch row drift_typ (extracted core, at most
+0.5 %): 0.104 %. `make crossings` (outside CI, on the schematic with the wire-load estimates of
+commit 836b9da) is recorded in the design notes, with its misses on `signoff/pending`.
 
-`make typ` on commit a8c66bc (the figures' commit 62e8fa4 with documents only after it): SL 4, TR 15,
-19.948 MHz, 91.2 µA, EN to clock-ready 2.164 µs at the trimmed codes, 11.8 s of CPU per simulated
-µs in the trim and 13.0 s/µs in the start-up run (over the architecture's 3 s/µs, on
-`signoff/pending`).
+`make typ` on commit a8c66bc (before the layout): SL 4, TR 15, 19.948 MHz, 91.2 µA, EN to
+clock-ready 2.164 µs at the trimmed codes, 11.8 s of CPU per simulated µs in the trim and 13.0 s/µs
+in the start-up run (over the architecture's 3 s/µs, on `signoff/pending`).
 
-## Layout
+## Layout and area
 
 The ring core (the five stages and their bias mirror, starving devices in common-centroid rows) is
 drawn by `make layout` (layout/ring_core.tcl, Magic) and checked by `signoff run
-signoff/ring_core.toml`: DRC 0, LVS match, area 2,226.2 µm² and 132.8 fF of wiring (`make layout`
-and `signoff run signoff/ring_core.toml --only drc,lvs,pex` on commit a07ffa5). On the ring bench (ideal 5 µA bias, 27 C) the drawn core runs at
-18.48 / 15.95 / 20.62 MHz at typ / slow / fast, 3.6 % under the schematic's 19.18 MHz at typ (its
-ring nodes carry 7.1 to 7.9 fF of wiring against the 2.5 fF estimate): rows f_ring_* of
-`signoff/ring_core.toml`, unmet and on `signoff/pending`. The whole-circuit benches still simulate
-the schematic (on `signoff/pending`). The rest of the IP is not drawn, and its area is not yet estimated.
+signoff/ring_core.toml` (CI of commit 1359d9a: SIGNOFF PASS): DRC 0, LVS match, area 2,226.2 µm²
+from the extraction, 132.6 fF of wiring, and on the ring bench (ideal 5 µA bias, V_R 0.95 V, 27 C)
+19.232 / 16.581 / 21.478 MHz at typ / slow / fast, within 2 % of the design values that centre the
+trim (rows f_ring_*). The schematic of ring_core has no wire loads: every whole-circuit bench of
+`signoff/refosc.toml` simulates the extraction (capacitance only). `make pex` (on commit e9b4a82)
+printed f after trim extracted / schematic: typ 19.976 / 20.043 MHz (TR 15 / 6), slow 20.015 /
+20.018 (TR 28 / 17), fast 19.958 / 21.137 (TR 2 / 0: the schematic, without wiring, runs out of
+TR), sf 20.001 / 20.054, fs 19.928 / 20.076; drift at typ 0.104 / 0.170 %.
+
+Area (same CI, tools/area_estimate.py): the drawn core 2,226 µm². The rest is an **estimate** from
+device areas, not a layout: each device's box as the kit's generator draws it, grown by a 2.26 µm
+halo, the one that makes the drawn core's own devices add up to its drawn area: ptat_gen 8,943,
+iref 9,951, startup 9,591, fvf_reg 3,384, opamp 2,873, lvl_shift 905 µm²; the rest 35,648 µm², the
+IP about 37,900 µm² (0.038 mm²) without the wiring between the cells.
 
 ![ring core layout](doc/ring_core_layout.png)
 

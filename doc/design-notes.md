@@ -264,7 +264,7 @@ under 4 aF). Dummies have D, S and G on their rail; LVS drops them (33 devices m
 Metal3, verticals Metal2; every vertical that meets a channel spans all of it, and every track of a
 channel has the same length, so the s, p and n nodes each see the same wire. Result (`signoff run
 signoff/ring_core.toml --only drc,lvs,pex` on commit 733a0ab): KLayout DRC 0 violations (LU.b included), LVS match, area 2,226 um2, wiring 132.8 fF.
-doc/ring_core_layout.png is tools/layout_png.py's picture of that layout (commit 733a0ab).
+doc/ring_core_layout.png is tools/layout_png.py's picture of the layout (C_L 1.80u, commit 1359d9a).
 
 - **Stale cells under the generator.** A second run loaded the first run's .mag cells from build/
   and the generators drew over them (Magic: "Can't place a cell on an exact copy of itself", 306
