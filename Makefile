@@ -89,7 +89,13 @@ pex: layout
 	@grep -h '^row .*missed' build/pex_extracted.log build/pex_schematic.log | sed 's/^/  /' || true
 	$(PYTHON) tools/pex_report.py build/pex/extracted/spec/values.csv build/pex/schematic/spec/values.csv
 
-model sweep-long:
+# The records too long for CI (refosc/sweep_long.py): at the five corners the trim, the 32-code R1
+# table, every slope code at -20..85 C at the final TR, and the best drift of any slope code against
+# the 27/85 C choice (D5), into doc/sweep_long.csv (failures too), JOBS corners at a time.
+sweep-long: deps rtl core
+	$(PYTHON) -m refosc.sweep_long $(if $(JOBS),--jobs $(JOBS))
+
+model:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
