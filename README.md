@@ -33,7 +33,7 @@ after enable and start-up.
 | lvl_shift | squaring buffer on V_R and a cross-coupled shifter to VDD, with edge-rate capacitors: CLK_RAW |
 | clk_ready | rtl/clk_ready.sv: ready after 32 ring cycles; clear on !(en & up) |
 
-The design notes (doc/design-notes.md) hold each failure met and its fix, and the changes of
+The datasheet is doc/datasheet.md. The design notes (doc/design-notes.md) hold each failure met and its fix, and the changes of
 principle against the architecture; the design review's cases are in doc/design_review.rst.
 
 ## Results
@@ -126,7 +126,12 @@ IP about 37,900 µm² (0.038 mm²) without the wiring between the cells.
                     # the schematic (two `signoff sim` runs of the trim bench), JOBS at a time
     make typ CORE=schematic   # typ, corners and crossings simulate the extracted core unless
                               # CORE=schematic (the schematic has no wire loads)
-    make model | sweep-long   # not built yet: they say so and fail
+    make sweep-long # outside CI: at the five corners the trim, the R1 table, every slope code at
+                    # -20..85 C and the best drift of any slope code against the 27/85 C choice
+                    # (D5), into doc/sweep_long.csv with the run named, failures too; JOBS at a time
+    python3 tools/datasheet_plots.py   # the datasheet's plots from build/signoff/refosc (after
+                    # a signoff run) and doc/sweep_long.csv
+    make model      # not built yet: it says so and fails
 
 The test command of this project, run by `.ci/run`:
 

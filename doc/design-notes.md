@@ -863,6 +863,29 @@ detector bench (references and start-up cell alone, slow sweep, -20/27/85 C) unl
   does not kick so (iref_start and the whole circuit's start settle normally; iref_hold 0.0009 %). No
   fix; the forced rest-state starts of the start-up issue will run the whole circuit.
 
+## Noise estimate (noise bench)
+
+benches/noise.py: .noise of V_R, V_BP and V_BN of the whole circuit with the ring held at DC (mid
+codes), weighted by the ring's own gain (ring_core alone on the three voltages, +-1 mV each), gives
+the fractional-frequency spectrum S_y; period jitter = T0 sqrt(integral of S_y sinc^2(f T0) over
+1 kHz to f0/2). An estimate: no periodic noise analysis, and the ring's own devices are left out.
+- **ngspice's noise plots.** A `noise` command leaves two plots, noise1 (spectra) and noise2
+  (integrated, current after the command); `wrdata onoise_spectrum` failed with "no such vector".
+  Fix: `setplot noise1` before wrdata and `destroy all` after, so the next analysis is noise1 again.
+  The noise input source needs an AC value (`dc 1.2 ac 1`), else "ac input not found".
+- **The rppd makes noise.** A lone rppd (w 1u, l 20u, 5.208 kOhm) fed 1 uA: .noise at 10 kHz is
+  1.0004 x 4kTR at typ (standalone run on commit d59cae8's bench); the project's row rppd_noise
+  holds it within 0.8 to 1.25.
+- **The estimate misses the stretch aim.** Standalone runs of the bench on the schematic core
+  (commit d59cae8): 129.8 ps at typ, 130.4 slow, 116.9 fast, against 50 ps. V_SG,P's noise and
+  V_BN's give about 60 ps each and add nearly in phase (their sources are shared: V_REF and the
+  current reference), V_R about 15. 86 % of the variance lies between 300 kHz and 3 MHz: a hump at
+  about 1 MHz (V_SG,P 450 nV/rtHz, V_BN 310 nV/rtHz), where the opamp's and the current reference's
+  loops peak (unity gain 1.6 and 0.85 MHz, phase margins 64 to 68 deg); below 100 kHz only 1 %.
+  Not mended here: a low-pass on V_BN and V_BP in the ring core (a series rppd into CBN and CBP,
+  pole near 100 kHz) would take most of the hump, but it changes the drawn core and the loops'
+  load; recorded on `signoff/pending` (stretch-jitter).
+
 ## The kit's rules measured by the project's own script
 
 - **LU.b read two ways.** tools/kit_rules.py measures LU.b as the rule reads ("any portion" of an N+

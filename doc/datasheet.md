@@ -1,0 +1,130 @@
+# suwake_refosc — datasheet
+
+20 MHz temperature-compensated current-starved ring oscillator for IHP SG13G2 (1.2 V core
+devices: sg13_lv MOS, npn13G2, rppd), the housekeeping clock of an optical-link transceiver. It
+runs the monitor and sleep controller while the crystal and the PLL are off.
+
+Every figure below names the run that gave it and says what was simulated: **extracted** (the
+whole circuit in ngspice with the drawn ring core's extraction, capacitance only, and the other
+cells as schematics), **schematic**, **model** (the Verilog-A model) or **estimate**. "CI run"
+is the signoff run of `signoff/refosc.toml` in the CI on a clean clone of the commit named, over
+the specification's five corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.14 V, −20 C, wcs passives;
+fast: ff, 1.26 V, 85 C, bcs passives; sf and fs: the cross corners) and 30 fixed-seed mismatch
+samples at typ.
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDD | supply | 1.14 – 1.26 V | supply |
+| VSS | supply | 0 V | ground |
+| EN | input | CMOS, VDD levels | enable, active high; low: every block off (power-down) |
+| SL0..SL2 | input | CMOS, VDD levels, static | slope code SL (0..7): the PTAT tilt of the PMOS starving gates |
+| TR0..TR4 | input | CMOS, VDD levels, static | frequency code TR (0..31): R1 of the current reference |
+| CLK | output | CMOS, VDD levels | the gated clock: low until ready, then the ring's clock |
+| RDY | output | CMOS, VDD levels | ready: high from the first whole CLK pulse on |
+
+Inside: CLK_RAW (the level-shifted ring clock) and UP (both references up and VDD above the
+detector's trip) feed the clock-ready counter (rtl/clk_ready.sv), which gives CLK and RDY. The
+code pins are static: change them only with EN low.
+
+## Operating range
+
+| quantity | min | max |
+|---|---|---|
+| VDD | 1.14 V | 1.26 V |
+| temperature | −20 C | 85 C |
+| output load on CLK (benches) | | 20 fF |
+
+## Start-up and power-down
+
+- EN rises (or VDD ramps with EN tied high): the start-up cell kicks both self-biased references
+  (the PTAT core and the current reference) and holds UP low until both are up and VDD is above its
+  detector's trip (1.099 – 1.109 V, worst of −20/27/85 C at the five corners, 28 mV hysteresis;
+  CI run of 1359d9a, extracted). The counter is held clear until UP.
+- After UP the counter counts 32 ring cycles, then opens a glitch-free gate: CLK follows the ring and
+  RDY rises.
+- EN low: every current off, V_R pulled to VSS, CLK and RDY low; EN high from any state restarts
+  cleanly. Known limit: EN rising while VDD sits between about 0.85 V and the detector's trip gives
+  a false UP (5 – 6 of 6 runs at 1.00 and 1.05 V; open, on `signoff/pending`); a supply ramp with EN
+  tied high is not affected.
+
+![start-up](plot_startup.png)
+
+Start-up at typ, trimmed codes (start-up bench, CI run of 1359d9a, extracted; plot by
+tools/datasheet_plots.py).
+
+## Trim procedure
+
+At 1.2 V, on each part, with EN high (codes changed with EN low):
+1. SL = 3: TR nearest 20 MHz at 27 C (provisional).
+2. At that TR: f at 27 C and 85 C; choose the SL whose f(85 C)/f(27 C) − 1 is nearest the
+   product constant c = 2726 · b̂ ppm, b̂ = +0.09 ppm/K² (the trimmed curvature at typ): c = +245 ppm.
+3. At that SL: the final TR, nearest 20 MHz at 27 C.
+TR covers 17.51 to 23.00 MHz at typ at the chosen SL (31.3 %, steps under 1 %); the corners trim within TR 2 – 28 and SL 2 – 5,
+the 30 mismatch samples within TR 10 – 19 and SL 1 – 5 (CI run of 1359d9a, extracted). The trim
+covers the corners plus 3 sigma of mismatch at typ, but not at slow and fast (−1.55 / +1.75 sigma;
+on `signoff/pending`, trim-3sigma).
+
+![code tables](plot_codes.png)
+
+## Electrical characteristics
+
+After trim, over the five corners (min / typ / max: the smallest, the typ corner's and the largest
+value), 1.2 V and 27 C unless stated. CI run of 1359d9a unless stated.
+
+| parameter | conditions | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| frequency after trim | 27 C, 1.2 V | 19.928 | 19.976 | 20.015 | MHz | extracted |
+| largest step between adjacent TR codes | 27 C, 1.2 V | 0.917 | 0.951 | 0.976 | % | extracted |
+| drift, −20 to 85 C | largest \|f(T)/f(27 C) − 1\|, corners | 0.024 | 0.104 | 0.315 | % | extracted |
+| drift, −20 to 85 C | 30 mismatch samples at typ | 0.032 | | 0.230 | % | extracted |
+| curvature of f(T) | quadratic fit | −0.039 | +0.142 | +0.474 | ppm/K² | extracted |
+| supply push, 1.14 → 1.26 V | peak to peak over f(1.2 V), corner's temperature | 0.171 | 0.242 | 0.286 | % | extracted |
+| supply push, 1.14 → 1.26 V | at −20 C and 85 C | 0.152 | 0.215 / 0.255 | 0.301 | % | extracted |
+| enable to clock-ready | EN 50 % to RDY 50 %, f within 1 % after | 1.951 | 2.118 | 2.341 | µs | extracted, with the counter |
+| period error after ready | against the final period | 0.039 | 0.095 | 0.151 | % | extracted |
+| 10 µs supply ramp: ready after VDD = 1.14 V | EN tied high; typ, slow, fast | 1.987 | 2.231 | 2.575 | µs | extracted |
+| brown-out to 0.8 V for 1 µs: ready again | slow, fast | 2.033 | | 2.798 | µs | extracted |
+| enabled supply current | typ only | | 91.25 | | µA | extracted |
+| power-down current | fast, 85 C, 1.26 V | | | 0.624 | µA | extracted |
+| untrimmed f spread | sigma over 30 samples, mid codes | | 2.05 | | % | extracted |
+| ring rail V_R | 27 C, mid codes (line bench) | | 0.953 | | V | extracted |
+
+f against temperature after trim, each corner (trim bench, CI run of 1359d9a, extracted):
+
+![f against T](plot_f_vs_t.png)
+
+f against supply after trim, each corner, at −20 and 85 C (same run):
+
+![f against VDD](plot_f_vs_vdd.png)
+
+## Stretch figures
+
+| figure | aim | value | source |
+|---|---|---|---|
+| drift at typ, −20 to 85 C | ≤ 0.5 % | 0.104 % | extracted, CI run of 1359d9a |
+| untrimmed f sigma | ≤ 3 % | 2.05 % | extracted, CI run of 1359d9a |
+| period jitter, rms | ≤ 50 ps | see below | ESTIMATE (noise bench) |
+
+Period jitter is an **estimate**: ngspice has no periodic noise analysis. The noise bench takes
+.noise of V_R, V_BP and V_BN with the ring held at DC, weights them by the ring's measured gain
+(d ln f/dV of each), and integrates the fractional-frequency noise over 1 kHz to f0/2 with one
+period's sinc² window. The ring's own device noise is not in it.
+
+## Area
+
+| part | area | source |
+|---|---|---|
+| ring core (five stages, bias mirror, decoupling) | 2,226 µm² | drawn, from the extraction (signoff/ring_core.toml, CI of 1359d9a) |
+| the six other cells | 35,648 µm² | ESTIMATE from device areas (tools/area_estimate.py) |
+| the IP | about 37,900 µm² (0.038 mm²) | drawn core + ESTIMATE, without the wiring between the cells |
+
+![ring core layout](ring_core_layout.png)
+
+## Open items
+
+Everything unmet or not built is on `signoff/pending` with its figure and reason; among them: the
+regulator's pass device keeps less than 50 mV of headroom at 1.14 V and 85 C (−24.1 mV at slow), the
+ring core alone bends −1.27 ppm/K² at fast (the trimmed whole circuit stays within ±1.0), and the
+false UP on EN at low supply.
