@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # logic bench (command, no corners): compiles rtl/clk_ready.sv with its bench in Icarus and checks
-# that Yosys (read_slang) synthesises it. Prints the bench's "failures = N"; any tool failure exits
-# non-zero, so a bench that could not run is never read as zero failures.
+# that Yosys (read_slang) synthesises it. Prints the bench's "failures = N" (checks that failed) and
+# "x_failures = N" (samples of an X or Z output after the first clear); any tool failure or a missing
+# figure exits non-zero, so a bench that could not run is never read as zero failures.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out="${SIGNOFF_DIR:-$root/build/logic}"
@@ -11,7 +12,9 @@ for tool in iverilog vvp yosys; do
 done
 iverilog -g2012 -o "$out/tb.vvp" "$root/rtl/clk_ready.sv" "$root/benches/logic/clk_ready_tb.sv"
 vvp -n "$out/tb.vvp" | tee "$out/tb.log"
-grep -Eq '^failures = [0-9]+$' "$out/tb.log" || { echo "logic: the bench printed no failures line" >&2; exit 1; }
+for fig in failures x_failures; do
+  grep -Eq "^$fig = [0-9]+\$" "$out/tb.log" || { echo "logic: the bench printed no $fig line" >&2; exit 1; }
+done
 yosys -p "read_slang $root/rtl/clk_ready.sv; synth -top clk_ready; check -assert; stat" > "$out/synth.log"
 cells=$(grep -E "^ +[0-9]+ +cells$" "$out/synth.log" | tail -1 | grep -oE "[0-9]+" | head -1 || true)
 [ -n "$cells" ] && [ "$cells" -gt 0 ] || { echo "logic: yosys reported no cells" >&2; exit 1; }
