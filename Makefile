@@ -9,7 +9,7 @@ CORE   ?= extracted
 export REFOSC_CORE := $(CORE)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: typ corners crossings netlist test rtl deps logic gds layout extract core pex model sweep-long clean
+.PHONY: typ corners crossings netlist test rtl deps logic flow gds layout extract core pex model sweep-long clean
 
 deps:
 	@$(PYTHON) -c "import numpy, scipy, pytest" 2>/dev/null || $(PYTHON) -m pip install -q -r requirements.txt
@@ -38,6 +38,11 @@ crossings: deps rtl core
 
 logic:
 	bash benches/logic/run.sh
+
+# The counter's OpenROAD flow (flow/config.mk, flow/clk_ready.sdc on ORFS's ihp-sg13g2 platform, in
+# $(FLOW_HOME)), its DRC and its STA at the slow and fast corners: work in build/flow.
+flow:
+	bash flow/run.sh
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
