@@ -82,7 +82,10 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - major
      - A supply ramp with EN high leaves the counter uncleared and the kick too early.
      - Level-sensitive start-up per core; UP; counter cleared on !(en & up).
-     - ``logic`` bench (clear from all-ones while up is low; 50 ns EN-low pulse); supply benches
+     - ``logic`` bench (clear from all-ones while up is low; 50 ns EN-low pulse; reset test: no X
+       or Z on clk or rdy after the first clear, clk_raw stopped, en and up toggled near clk_raw's
+       edges, row ``logic_x``); ``flow`` bench (the counter placed and routed, the gating AND's
+       clock-gating checks in its STA, rows ``flow_hold_slow``, ``flow_hold_fast``); supply benches
        of the whole circuit with the counter at typ, slow and fast: ``ramp`` (10 us ramp with EN tied
        high, rows ``ramp_ready``, ``ramp_error``), ``brownout`` (0.8 V for 1 us at slow and fast, rows
        ``brownout_drop``, ``brownout_ready``, ``brownout_error``); ``detector`` bench: a 1 ms ramp

@@ -1,7 +1,8 @@
 # OpenROAD-flow-scripts configuration of the clock-ready counter (rtl/clk_ready.sv) on the kit's
-# stock platform ihp-sg13g2. Run by flow/run.sh:
-#   make -C $FLOW_HOME DESIGN_CONFIG=<this file, absolute> WORK_HOME=<build folder> finish drc
-# Nothing of ORFS is copied here; the traps met are in `signoff help closing`.
+# stock platform ihp-sg13g2. Run by flow/run.sh (which then runs DRC and STA itself):
+#   make -C $FLOW_HOME DESIGN_CONFIG=<this file, absolute> WORK_HOME=<build folder> finish
+# Nothing of ORFS is copied here. The settings below follow the ihp-sg13g2 traps of
+# `signoff help closing`; the failures met are in the design notes, "clk_ready flow".
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
 
 export PLATFORM        = ihp-sg13g2

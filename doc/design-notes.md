@@ -895,3 +895,46 @@ the fractional-frequency spectrum S_y; period jitter = T0 sqrt(integral of S_y s
   flags: viol_lu_b 1, lub_max_um 23.715; the kit's run script, latch-up and metal tables only, one
   thread). The project's script is the stricter reading and stays so; a substrate tie counts only
   with a contact under Metal1 (as the kit's "maximal" deck asks of a well tie).
+
+## clk_ready flow
+
+rtl/clk_ready.sv through OpenROAD-flow-scripts on the kit's stock ihp-sg13g2 platform
+(flow/config.mk, flow/clk_ready.sdc), then the platform's KLayout DRC deck and OpenSTA at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with the routed
+parasitics and a 5 % derate (`bash flow/run.sh`, the `flow` bench). Figures: flow bench on commit
+b6605a8: setup slack 13.064 ns slow / 14.034 ns fast, hold slack 0.617 ns slow / 0.112 ns fast
+(the flow's 0.1 ns hold margin on the sync[0] -> sync[1] pair), clock-gating hold 0.209 ns at fast,
+DRC 0 (router 0, KLayout 0), 60 cells (16 of them hold delay cells), 1,083.2 um^2 of cells on a
+100 x 100 um die, 54.8 s of CPU for the whole bench.
+
+- **The platform's power grid did not fit a core sized by utilisation.** At 30 % the core was
+  48.5 um wide, and the grid's TopMetal1/2 straps (pitch 75.6 um, offset 13.6 um) stop pdngen with
+  PDN-0185 ("insufficient width"). Fix: a fixed 100 x 100 um die with a 65 x 65 um core (the
+  platform's 17.5 um margin holds its ring); the stock grid is kept.
+- **The gated clock's AND was not timed.** clk = clk_raw & gate & run_n; OpenSTA inferred no
+  clock-gating check on the AND (neither with its gated-clock checks enabled nor with
+  set_clock_gating_check), so the flow never saw the race between gate, launched by clk_raw's
+  falling edge, and that same edge reaching the AND: gate rising early would let a runt pulse through
+  on clk. On the first routed layout it had 0.23 ns at fast, and -0.02 ns with the 0.25 ns clock
+  uncertainty and the 5 % derate. Fix: the SDC finds the AND from the clk port back through buffers
+  and puts data checks between its clock input and each enable (setup to clk_raw's rising edge,
+  hold to its falling edge); the flow then repairs it (one delay cell in the gate path): 0.209 ns
+  at fast. A data check is zero-cycle, so the setup check first landed on the rising edge 25 ns
+  before the launch (-25.5 ns); multicycle settings (setup 1, hold -1) put both checks on the right
+  edges. The clk port itself is declared a combinational generated clock, so it is never timed as
+  data.
+- **KLayout DRC: 15 markers, all density rules.** The platform's deck checks global density and
+  coverage per 800 x 800 um of chip (Activ, GatPoly, Metal1 to TopMetal2); a 100 um block alone cannot
+  meet an Activ or GatPoly density, and the chip's fill meets them. The bench runs the deck with its
+  density rules off (its own switch) and every other rule on: 0 markers.
+- **Router pin access took most of the routing CPU** (13 s of 17 s in global routing): the
+  platform's tracks miss the cells' grid. Fix: tracks at 0.48 um in x and 0.42 um in y on Metal1 to
+  Metal5 (flow/make_tracks.tcl, MAKE_TRACKS); the bench went from 73 to 55 s of CPU, DRC still 0.
+- **Reset test, no fault found.** The logic bench now counts every sample of an X or Z clk or rdy
+  after the first clear (`x_failures`, row logic_x; sampled at each input or output change and every
+  0.5 ns) through enable, count, ready, clear, re-enable, clk_raw stopped high, low and mid-count,
+  and en and up dropped 0.5 ns and 10 ps before, on and 10 ps and 0.5 ns after rising and falling
+  clk_raw edges, from ready and mid-count: failures 0, x_failures 0 (`bash benches/logic/run.sh`
+  on commit 44ff023). rtl/clk_ready.sv is unchanged. The test was seen to catch an X: with the
+  count left out of the clear (a copy outside the project), x_failures = 364,303; the planted
+  half_count fault still gives failures = 5.
