@@ -903,7 +903,7 @@ rtl/clk_ready.sv through OpenROAD-flow-scripts on the kit's stock ihp-sg13g2 pla
 (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, each loaded alone, with the routed
 parasitics and a 5 % derate (`bash flow/run.sh`, the `flow` bench). Figures: flow bench on commit
 b6605a8: setup slack 13.064 ns slow / 14.034 ns fast, hold slack 0.617 ns slow / 0.112 ns fast
-(the flow's 0.1 ns hold margin on the sync[0] -> sync[1] pair), clock-gating hold 0.209 ns at fast,
+(the flow's 0.1 ns hold margin on the sync[0] -> sync[1] pair), clock-gating hold 0.213 ns at fast,
 DRC 0 (router 0, KLayout 0), 60 cells (16 of them hold delay cells), 1,083.2 um^2 of cells on a
 100 x 100 um die, 54.8 s of CPU for the whole bench.
 
@@ -918,7 +918,7 @@ DRC 0 (router 0, KLayout 0), 60 cells (16 of them hold delay cells), 1,083.2 um^
   on clk. On the first routed layout it had 0.23 ns at fast, and -0.02 ns with the 0.25 ns clock
   uncertainty and the 5 % derate. Fix: the SDC finds the AND from the clk port back through buffers
   and puts data checks between its clock input and each enable (setup to clk_raw's rising edge,
-  hold to its falling edge); the flow then repairs it (one delay cell in the gate path): 0.209 ns
+  hold to its falling edge); the flow then repairs it (one delay cell in the gate path): 0.213 ns
   at fast. A data check is zero-cycle, so the setup check first landed on the rising edge 25 ns
   before the launch (-25.5 ns); multicycle settings (setup 1, hold -1) put both checks on the right
   edges. The clk port itself is declared a combinational generated clock, so it is never timed as
