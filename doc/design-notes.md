@@ -863,6 +863,16 @@ detector bench (references and start-up cell alone, slow sweep, -20/27/85 C) unl
   does not kick so (iref_start and the whole circuit's start settle normally; iref_hold 0.0009 %). No
   fix; the forced rest-state starts of the start-up issue will run the whole circuit.
 
+## Long sweeps (`make sweep-long`)
+
+doc/sweep_long.csv (make sweep-long on a clean clone of commit 5984d02, extracted ring core, 530
+rows, none failed, 3,332 s of CPU on five jobs): at each corner the trim, its 32-code R1 table, and
+every slope code at -20..85 C at the final TR. The 27/85 C chord (D5) picks the code of least drift
+at typ, slow, fast and sf (drift 0.104, 0.024, 0.078, 0.118 %, within 0.0003 % of the best). At fs it
+picks SL 2 (0.315 %) where SL 3 gives 0.233 %: fs's f(T) bends more (curvature +0.47 ppm/K^2), so
+the chord from 27 to 85 C leans the cold end out; both are well inside the 1.0 % row. Not changed:
+a third trim temperature would cost a cold measurement on every part for 0.08 %.
+
 ## Noise estimate (noise bench)
 
 benches/noise.py: .noise of V_R, V_BP and V_BN of the whole circuit with the ring held at DC (mid
