@@ -36,9 +36,57 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2100 120 0 0 {name=MCQBN l=1u w=1u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -60 0 0 {name=MCQBP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2260 120 0 0 {name=MCNON l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2260 -60 0 0 {name=MCNOP l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -200 -200 2400 -200 {lab=VDD}
-N -200 -160 420 -160 {lab=VR}
-N -200 300 2400 300 {lab=VSS}
+N -200 -200 620 -200 {lab=VDD}
+N 620 -200 640 -200 {lab=VDD}
+N 640 -200 760 -200 {lab=VDD}
+N 760 -200 780 -200 {lab=VDD}
+N 780 -200 1120 -200 {lab=VDD}
+N 1120 -200 1140 -200 {lab=VDD}
+N 1140 -200 1260 -200 {lab=VDD}
+N 1260 -200 1280 -200 {lab=VDD}
+N 1280 -200 1420 -200 {lab=VDD}
+N 1420 -200 1440 -200 {lab=VDD}
+N 1440 -200 1720 -200 {lab=VDD}
+N 1720 -200 1740 -200 {lab=VDD}
+N 1740 -200 1960 -200 {lab=VDD}
+N 1960 -200 1980 -200 {lab=VDD}
+N 1980 -200 2120 -200 {lab=VDD}
+N 2120 -200 2140 -200 {lab=VDD}
+N 2140 -200 2280 -200 {lab=VDD}
+N 2280 -200 2300 -200 {lab=VDD}
+N 2300 -200 2400 -200 {lab=VDD}
+N -200 -160 20 -160 {lab=VR}
+N 20 -160 40 -160 {lab=VR}
+N 40 -160 220 -160 {lab=VR}
+N 220 -160 240 -160 {lab=VR}
+N 240 -160 380 -160 {lab=VR}
+N 380 -160 400 -160 {lab=VR}
+N 400 -160 420 -160 {lab=VR}
+N -200 300 20 300 {lab=VSS}
+N 20 300 40 300 {lab=VSS}
+N 40 300 220 300 {lab=VSS}
+N 220 300 240 300 {lab=VSS}
+N 240 300 380 300 {lab=VSS}
+N 380 300 400 300 {lab=VSS}
+N 400 300 640 300 {lab=VSS}
+N 640 300 720 300 {lab=VSS}
+N 720 300 740 300 {lab=VSS}
+N 740 300 800 300 {lab=VSS}
+N 800 300 920 300 {lab=VSS}
+N 920 300 940 300 {lab=VSS}
+N 940 300 1120 300 {lab=VSS}
+N 1120 300 1140 300 {lab=VSS}
+N 1140 300 1420 300 {lab=VSS}
+N 1420 300 1440 300 {lab=VSS}
+N 1440 300 1720 300 {lab=VSS}
+N 1720 300 1740 300 {lab=VSS}
+N 1740 300 1960 300 {lab=VSS}
+N 1960 300 1980 300 {lab=VSS}
+N 1980 300 2120 300 {lab=VSS}
+N 2120 300 2140 300 {lab=VSS}
+N 2140 300 2280 300 {lab=VSS}
+N 2280 300 2300 300 {lab=VSS}
+N 2300 300 2400 300 {lab=VSS}
 N 20 -90 20 -160 {lab=VR}
 N 20 -60 40 -60 {lab=VR}
 N 40 -60 40 -160 {lab=VR}
@@ -62,14 +110,15 @@ N 180 30 180 120 {lab=A}
 N -200 30 -20 30 {lab=IN}
 N 20 30 100 30 {lab=A}
 N 100 30 180 30 {lab=A}
-C {lab_pin.sym} 100 30 0 0 {name=l1 lab=A}
 N 380 -90 380 -160 {lab=VR}
 N 380 -30 400 -30 {lab=VR}
-N 400 -30 400 -160 {lab=VR}
+N 400 -30 400 -60 {lab=VR}
+N 400 -60 400 -160 {lab=VR}
 N 380 -60 400 -60 {lab=VR}
 N 380 150 380 300 {lab=VSS}
 N 380 90 400 90 {lab=VSS}
-N 400 90 400 300 {lab=VSS}
+N 400 90 400 120 {lab=VSS}
+N 400 120 400 300 {lab=VSS}
 N 380 120 400 120 {lab=VSS}
 N 340 -60 340 30 {lab=A2}
 N 340 30 340 120 {lab=A2}
@@ -94,7 +143,6 @@ N 840 40 620 40 {lab=QB}
 N 340 30 500 30 {lab=A2}
 N 500 30 500 140 {lab=A2}
 N 500 140 580 140 {lab=A2}
-C {lab_pin.sym} 740 140 0 0 {name=l2 lab=A}
 N 620 140 640 140 {lab=VSS}
 N 640 140 640 300 {lab=VSS}
 N 780 140 800 140 {lab=VSS}
@@ -106,14 +154,12 @@ N 780 200 720 200 {lab=F}
 N 720 260 720 300 {lab=VSS}
 N 720 230 740 230 {lab=VSS}
 N 740 230 740 300 {lab=VSS}
-C {lab_pin.sym} 680 230 0 0 {name=l3 lab=EN}
 N 780 80 920 80 {lab=Q}
 N 920 80 1060 80 {lab=Q}
 N 920 80 920 100 {lab=Q}
 N 920 160 920 300 {lab=VSS}
 N 920 130 940 130 {lab=VSS}
 N 940 130 940 300 {lab=VSS}
-C {lab_pin.sym} 880 130 0 0 {name=l4 lab=ENB}
 N 1120 -90 1120 -200 {lab=VDD}
 N 1120 -60 1140 -60 {lab=VDD}
 N 1140 -60 1140 -200 {lab=VDD}
@@ -128,8 +174,6 @@ N 1080 -60 1060 -60 {lab=Q}
 N 1060 -60 1060 80 {lab=Q}
 N 1060 80 1060 90 {lab=Q}
 N 1060 90 1080 90 {lab=Q}
-C {lab_pin.sym} 1220 -60 0 0 {name=l5 lab=EN}
-C {lab_pin.sym} 1080 200 0 0 {name=l6 lab=EN}
 N 1120 120 1120 170 {lab=NN}
 N 1120 90 1140 90 {lab=VSS}
 N 1140 90 1140 200 {lab=VSS}
@@ -157,43 +201,55 @@ N 1740 120 1740 300 {lab=VSS}
 N 1680 -60 1680 30 {lab=EN}
 N 1680 30 1680 120 {lab=EN}
 N 1660 30 1680 30 {lab=EN}
-C {lab_pin.sym} 1660 30 0 0 {name=l7 lab=EN}
 N 1720 -30 1720 30 {lab=ENB}
 N 1720 30 1720 90 {lab=ENB}
 N 1720 30 1780 30 {lab=ENB}
-C {lab_pin.sym} 1780 30 0 1 {name=l8 lab=ENB}
 N 1960 -90 1960 -200 {lab=VDD}
 N 1960 -30 1980 -30 {lab=VDD}
-N 1980 -30 1980 -200 {lab=VDD}
+N 1980 -30 1980 -60 {lab=VDD}
+N 1980 -60 1980 -200 {lab=VDD}
 N 1960 -60 1980 -60 {lab=VDD}
 N 1960 150 1960 300 {lab=VSS}
 N 1960 90 1980 90 {lab=VSS}
-N 1980 90 1980 300 {lab=VSS}
+N 1980 90 1980 120 {lab=VSS}
+N 1980 120 1980 300 {lab=VSS}
 N 1960 120 1980 120 {lab=VSS}
 N 1920 -60 1920 30 {lab=Q}
 N 1920 30 1920 120 {lab=Q}
-C {lab_pin.sym} 1920 30 0 0 {name=l9 lab=Q}
 N 2120 -90 2120 -200 {lab=VDD}
 N 2120 -30 2140 -30 {lab=VDD}
-N 2140 -30 2140 -200 {lab=VDD}
+N 2140 -30 2140 -60 {lab=VDD}
+N 2140 -60 2140 -200 {lab=VDD}
 N 2120 -60 2140 -60 {lab=VDD}
 N 2120 150 2120 300 {lab=VSS}
 N 2120 90 2140 90 {lab=VSS}
-N 2140 90 2140 300 {lab=VSS}
+N 2140 90 2140 120 {lab=VSS}
+N 2140 120 2140 300 {lab=VSS}
 N 2120 120 2140 120 {lab=VSS}
 N 2080 -60 2080 30 {lab=QB}
 N 2080 30 2080 120 {lab=QB}
-C {lab_pin.sym} 2080 30 0 0 {name=l10 lab=QB}
 N 2280 -90 2280 -200 {lab=VDD}
 N 2280 -30 2300 -30 {lab=VDD}
-N 2300 -30 2300 -200 {lab=VDD}
+N 2300 -30 2300 -60 {lab=VDD}
+N 2300 -60 2300 -200 {lab=VDD}
 N 2280 -60 2300 -60 {lab=VDD}
 N 2280 150 2280 300 {lab=VSS}
 N 2280 90 2300 90 {lab=VSS}
-N 2300 90 2300 300 {lab=VSS}
+N 2300 90 2300 120 {lab=VSS}
+N 2300 120 2300 300 {lab=VSS}
 N 2280 120 2300 120 {lab=VSS}
 N 2240 -60 2240 30 {lab=NO}
 N 2240 30 2240 120 {lab=NO}
+C {lab_pin.sym} 100 30 0 0 {name=l1 lab=A}
+C {lab_pin.sym} 740 140 0 0 {name=l2 lab=A}
+C {lab_pin.sym} 680 230 0 0 {name=l3 lab=EN}
+C {lab_pin.sym} 880 130 0 0 {name=l4 lab=ENB}
+C {lab_pin.sym} 1220 -60 0 0 {name=l5 lab=EN}
+C {lab_pin.sym} 1080 200 0 0 {name=l6 lab=EN}
+C {lab_pin.sym} 1660 30 0 0 {name=l7 lab=EN}
+C {lab_pin.sym} 1780 30 0 1 {name=l8 lab=ENB}
+C {lab_pin.sym} 1920 30 0 0 {name=l9 lab=Q}
+C {lab_pin.sym} 2080 30 0 0 {name=l10 lab=QB}
 C {lab_pin.sym} 2240 30 0 0 {name=l11 lab=NO}
 T {lvl_shift: ring node (0..V_R) -> two squaring inverters on VR -> cross-coupled shifter to VDD -> NAND with EN -> output inverter} -200 -330 0 0 0.3 0.3 {}
 T {OUT = IN & EN at VDD levels; EN low: foot off, Q held low, OUT low, no static current} -200 -295 0 0 0.3 0.3 {}
