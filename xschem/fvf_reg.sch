@@ -280,22 +280,22 @@ T {bias: IB mirrors, PMOS bias PB} -200 380 0 0 0.25 0.25 {}
 T {MN0: IB diode, 2 units of W/L 4u/4u (m=2): 2.5 uA each (IB = 5 uA in from
 iref). L 4u (was 2u): halves the units' output conductance, which turned
 D's and NP's line into sink and bias current} -200 400 0 0 0.2 0.2 {}
-T {MNB: 2.5 uA into the PMOS bias diode} -200 454.0 0 0 0.2 0.2 {}
+T {MNB: 2.5 uA into the PMOS bias diode} -200 454 0 0 0.2 0.2 {}
 T {MNBC: cascode of MNB: PB moves with VDD, MNB's current must not (line).
 5u/8u: NP = VCN - V_GS sits where MNB and MNBC both keep 50 mV at every
 corner, -20 and 85 C, TR 0..31 at 1.14 V (headroom bench; 4u/8u left MNB
-51 mV at fast, -20 C, TR 0)} -200 476.0 0 0 0.2 0.2 {}
+51 mV at fast, -20 C, TR 0)} -200 476 0 0 0.2 0.2 {}
 T {MPD: PMOS bias diode, 2.5 uA, W/L 10u/2u (was 2u/2u): its lower V_SG
 lifts PB, which MNBC stands under: MNBC was 71 mV in triode at slow, 85
 C, 1.14 V, TR 31 (VCN 0.77 V, PB 0.48 V), now 74 mV saturated (headroom
-bench); PB stays under VCN + V_TN (start switch MNSK off)} -200 546.0 0 0 0.2 0.2 {}
+bench); PB stays under VCN + V_TN (start switch MNSK off)} -200 546 0 0 0.2 0.2 {}
 T {start path (PC, SK) and VCN} 400 380 0 0 0.25 0.25 {}
 T {MPW: weak diode 0.5u/8u at 1.25 uA: PC ~VDD - 0.95 V, gate of the start
 path MPS} 400 400 0 0 0.2 0.2 {}
-T {MNW: 1.25 uA (half unit) into MPW} 400 438.0 0 0 0.2 0.2 {}
+T {MNW: 1.25 uA (half unit) into MPW} 400 438 0 0 0.2 0.2 {}
 T {MPS: start path: copy of MPW, ~1.25 uA into the VCN diode. VCN and PB
 bias each other through MNBC and MPV; without it the whole-circuit start-
-up from EN low rested at VCN = 0, PB off, VR = VDD} 400 460.0 0 0 0.2 0.2 {}
+up from EN low rested at VCN = 0, PB off, VR = VDD} 400 460 0 0 0.2 0.2 {}
 T {MNSK: start path switch: on while PB is near VDD (bias down), off once PB
 = VDD - V_SG,MPD sits under VCN + V_TN. MPS's VDD-dependent 1.25 uA left
 in VCN cost 1.4 mV of line and put MNBC 31 mV into triode. 0.15u/10u (was
@@ -303,13 +303,13 @@ in VCN cost 1.4 mV of line and put MNBC 31 mV into triode. 0.15u/10u (was
 leaked into VCN (line 1.32 mV at fast, fvf_dc); a weaker one leaks less
 but starts the bias later (V_R at half its value after a bias step, slow:
 0.3u/0.5u 463 ns, 0.15u/6u 500 ns, 0.15u/10u 527 ns, 0.15u/20u 601 ns;
-line at fast 1.32 / 0.50 / 0.40 / 0.31 mV)} 400 514.0 0 0 0.2 0.2 {}
+line at fast 1.32 / 0.50 / 0.40 / 0.31 mV)} 400 514 0 0 0.2 0.2 {}
 T {MPV: ~2.5 uA into the VCN diode, W/L 15u/3u, the ratio of MPD (was 6u/6u
 with MPD 2u/2u): long L for output resistance instead of a cascode (the
-cascode MPVC never fitted above VCN: 150-300 mV in triode)} 400 648.0 0 0 0.2 0.2 {}
+cascode MPVC never fitted above VCN: 150-300 mV in triode)} 400 648 0 0 0.2 0.2 {}
 T {MNV: W/L 0.5u/6u diode, ~2.5 uA: VCN 0.62-0.68 V over corners (12u gave
 0.76-0.87 V and left no room for MNBC at fast); D = VCN - V_GS,MNC ~0.2
-V, NP = VCN - V_GS,MNBC ~0.21 V} 400 702.0 0 0 0.2 0.2 {}
+V, NP = VCN - V_GS,MNBC ~0.21 V} 400 702 0 0 0.2 0.2 {}
 T {output: X, D, follower MF, pass MP, Miller cap} 1000 380 0 0 0.25 0.25 {}
 T {MPT: top source at X, 2.5 uA, twin of MPD; V_SD = V_SG,pass, only 0.23-0.25 V at
 fast, 85 C: 2u/2u (V_DSS 0.28 V there) sat 21 mV in triode, 10u/2u keeps 74 mV
@@ -317,37 +317,37 @@ fast, 85 C: 2u/2u (V_DSS 0.28 V there) sat 21 mV in triode, 10u/2u keeps 74 mV
 T {MNC: common gate 2.5u/4u, 2.5 uA: long L so D does not follow X (0.5u gave 0.57
 mV of line); 2.5u (was 2u) lifts D for the sink MNS: 41 -> 67 mV at fast and fs,
 -20 C, TR 0, 1.14 V (headroom bench); 4u/8u cut the line 20 % more but its gate
-at D cost 8 deg of margin at no load; narrow: 16u leaked 0.2 uA off at fast} 1000 454.0 0 0 0.2 0.2 {}
+at D cost 8 deg of margin at no load; narrow: 16u leaked 0.2 uA off at fast} 1000 454 0 0 0.2 0.2 {}
 T {MNS: sink at D, 3 units (m=3): 7.5 uA = I_F (MF) + 2.5 uA (MNC); V_DS = D ~0.195
 V at slow, V_DSS 0.13 V: 62 mV margin at slow, -20 C, 1.14 V. No cascode: the old
 one (gate VCN) sat 100 mV in triode at every corner, its V_GS over MNC's can
-never exceed its own V_DSS} 1000 524.0 0 0 0.2 0.2 {}
+never exceed its own V_DSS} 1000 524 0 0 0.2 0.2 {}
 T {MF: follower W/L 2u/1u exactly (ring starving PMOS = 2 units), I_F 5 uA, V_SG
-~0.6 V, body VR} 1000 594.0 0 0 0.2 0.2 {}
+~0.6 V, body VR} 1000 594 0 0 0.2 0.2 {}
 T {MP: pass 160u/0.5u ng=32: weak inversion, V_DSS at its floor (~93 mV at slow, -20
 C); V_SD = VDD - VR is only 144 mV at slow, 1.14 V, -20 C and trimmed codes (VR
 0.996 V, 11 uA) once VR is centred: margin 49.5 mV at 120u, 50.9 mV at 160u
-(whole circuit); the phase margin does not change; ~40 nA off at fast} 1000 632.0 0 0 0.2 0.2 {}
+(whole circuit); the phase margin does not change; ~40 nA off at fast} 1000 632 0 0 0.2 0.2 {}
 T {MCC: Miller cap X-VR, 400 um2 PMOS gate (gate VR, n-well on X) in depletion: V_GB
 = VR - X = -0.05..0.6 V gives 2.4-4 fF/um2, ~1.0-1.6 pF; PM >= 53 deg at 0 uA
 (600 um2: 63 deg but Miller slew 5 uA/C 30 % slower). It replaced an NMOS pair in
 series whose middle node, held by a 0.3 Mohm triode, made a ~2 us pole-zero
 doublet (VR crept 20 mV after start-up) and kicked X down at enable. S/D at VSS:
 no channel ever forms, so with EN low (well X at VDD, gate VR at 0) the oxide
-sees ~0 V and does not leak} 1000 702.0 0 0 0.2 0.2 {}
-T {MCR: VR decoupling ~1.2 pF (with the ring's 1 pF to VBP: ~2.2 pF on VR)} 1000 820.0 0 0 0.2 0.2 {}
+sees ~0 V and does not leak} 1000 702 0 0 0.2 0.2 {}
+T {MCR: VR decoupling ~1.2 pF (with the ring's 1 pF to VBP: ~2.2 pF on VR)} 1000 820 0 0 0.2 0.2 {}
 T {enable} 1660 380 0 0 0.25 0.25 {}
 T {Enable: EN low -> X and PB at VDD, VR, IB, VCN, D, NP at VSS; nothing floats, no bias
 current} 1660 400 0 0 0.2 0.2 {}
-T {MPI, MNI: ENB inverter} 1660 438.0 0 0 0.2 0.2 {}
-T {MPXE: pass gate to VDD when off} 1660 460.0 0 0 0.2 0.2 {}
-T {MPPE: PMOS bias off} 1660 482.0 0 0 0.2 0.2 {}
-T {MPCE: PC to VDD when off} 1660 504.0 0 0 0.2 0.2 {}
-T {MNRE: VR to VSS when off} 1660 526.0 0 0 0.2 0.2 {}
-T {MNIE: NMOS bias off} 1660 548.0 0 0 0.2 0.2 {}
-T {MNCE: cascode bias off} 1660 570.0 0 0 0.2 0.2 {}
-T {MNDE: D held low when off} 1660 592.0 0 0 0.2 0.2 {}
-T {MNPE: NP held low when off} 1660 614.0 0 0 0.2 0.2 {}
+T {MPI, MNI: ENB inverter} 1660 438 0 0 0.2 0.2 {}
+T {MPXE: pass gate to VDD when off} 1660 460 0 0 0.2 0.2 {}
+T {MPPE: PMOS bias off} 1660 482 0 0 0.2 0.2 {}
+T {MPCE: PC to VDD when off} 1660 504 0 0 0.2 0.2 {}
+T {MNRE: VR to VSS when off} 1660 526 0 0 0.2 0.2 {}
+T {MNIE: NMOS bias off} 1660 548 0 0 0.2 0.2 {}
+T {MNCE: cascode bias off} 1660 570 0 0 0.2 0.2 {}
+T {MNDE: D held low when off} 1660 592 0 0 0.2 0.2 {}
+T {MNPE: NP held low when off} 1660 614 0 0 0.2 0.2 {}
 C {lab_wire.sym} 400 -260 0 0 {name=l14 sig_type=std_logic lab=PB}
 C {lab_wire.sym} 220 70 0 0 {name=l15 sig_type=std_logic lab=NP}
 C {lab_wire.sym} 410 -230 0 0 {name=l16 sig_type=std_logic lab=PC}

@@ -256,18 +256,18 @@ T {OUT = IN & EN at VDD levels; EN low: foot off, Q held low, OUT low, no static
 T {squaring inverters on VR} -40 340 0 0 0.25 0.25 {}
 T {MP1, MN1: input inverter: 0.3u+0.3u x 0.13u gate, ~1.5 fF on
 IN} -40 360 0 0 0.2 0.2 {}
-T {MP2, MN2: second squaring inverter} -40 392.0 0 0 0.2 0.2 {}
-T {MCA2P, MCA2N: edge-rate caps on A2 (see the right)} -40 410.5 0 0 0.2 0.2 {}
+T {MP2, MN2: second squaring inverter} -40 398 0 0 0.2 0.2 {}
+T {MCA2P, MCA2N: edge-rate caps on A2 (see the right)} -40 420 0 0 0.2 0.2 {}
 T {level shifter to VDD} 540 340 0 0 0.25 0.25 {}
 T {MPL1, MPL2: cross-coupled load, weak (L 0.3u) so 0.95 V
 NMOS gates win at slow} 540 360 0 0 0.2 0.2 {}
-T {MNL1: pull-down of QB when IN high} 540 392.0 0 0 0.2 0.2 {}
-T {MNL2: pull-down of Q when IN low} 540 410.5 0 0 0.2 0.2 {}
-T {MNF: foot: shifter off when EN low} 540 429.0 0 0 0.2 0.2 {}
-T {MNQE: Q held low when off (QB then high, no current)} 540 447.5 0 0 0.2 0.2 {}
+T {MNL1: pull-down of QB when IN high} 540 398 0 0 0.2 0.2 {}
+T {MNL2: pull-down of Q when IN low} 540 420 0 0 0.2 0.2 {}
+T {MNF: foot: shifter off when EN low} 540 442 0 0 0.2 0.2 {}
+T {MNQE: Q held low when off (QB then high, no current)} 540 464 0 0 0.2 0.2 {}
 T {NAND(Q, EN)} 1040 340 0 0 0.25 0.25 {}
 T {MPN1, MPN2: NAND(Q, EN)} 1040 360 0 0 0.2 0.2 {}
-T {MNN1, MNN2: NAND series NMOS} 1040 378.5 0 0 0.2 0.2 {}
+T {MNN1, MNN2: NAND series NMOS} 1040 382 0 0 0.2 0.2 {}
 T {output inverter} 1360 340 0 0 0.25 0.25 {}
 T {MPO, MNO: output inverter: 20 fF in
 < 0.3 ns} 1360 360 0 0 0.2 0.2 {}
@@ -280,9 +280,9 @@ Without them A2, Q, QB and NO switch in tens of ps inside one
 0.5 ns step of the trim's runs; the kit's PSP (OSDI) has no
 Newton limiting, iterates overshoot the rails and some reach
 NaN (design notes, 'Timestep too small').} 1900 360 0 0 0.2 0.2 {}
-T {MC*N: cap on the node, upper half of its swing (S/D/B on VSS)} 1900 446.0 0 0 0.2 0.2 {}
+T {MC*N: cap on the node, upper half of its swing (S/D/B on VSS)} 1900 462 0 0 0.2 0.2 {}
 T {MC*P: cap on the node, lower half (S/D/B on its rail: VR for
-A2, VDD for Q, QB, NO)} 1900 464.5 0 0 0.2 0.2 {}
+A2, VDD for Q, QB, NO)} 1900 484 0 0 0.2 0.2 {}
 C {lab_wire.sym} 420 30 0 0 {name=l12 sig_type=std_logic lab=A2}
 C {lab_wire.sym} 730 40 0 0 {name=l13 sig_type=std_logic lab=QB}
 C {lab_wire.sym} 670 60 0 0 {name=l14 sig_type=std_logic lab=Q}

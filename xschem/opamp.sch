@@ -194,46 +194,46 @@ T {EN low: VPB to VDD, IB, NX, NS and OUT to VSS; nothing floats.} -200 -365 0 0
 T {bias} -200 340 0 0 0.25 0.25 {}
 T {IB: 2.5 uA flows into IB (NMOS diode MNB); MNB2 pulls it
 out of the 2-unit PMOS bias diode, VPB ~0.68 V.} -200 360 0 0 0.2 0.2 {}
-T {MNB 2u/2u: IB diode, 2.5 uA in} -200 398.0 0 0 0.2 0.2 {}
-T {MNB2 = MNB: 2.5 uA out of the PMOS bias diode} -200 420.0 0 0 0.2 0.2 {}
+T {MNB 2u/2u: IB diode, 2.5 uA in} -200 398 0 0 0.2 0.2 {}
+T {MNB2 = MNB: 2.5 uA out of the PMOS bias diode} -200 420 0 0 0.2 0.2 {}
 T {MPB 2 x 2u/2u (m=2): PMOS bias diode, 2 units of 1.25 uA,
-VPB ~0.68 V} -200 442.0 0 0 0.2 0.2 {}
-T {MSB: EN low: IB diode gate to VSS} -200 480.0 0 0 0.2 0.2 {}
-T {MSP: EN low: PMOS bias to VDD, all PMOS sources off} -200 502.0 0 0 0.2 0.2 {}
+VPB ~0.68 V} -200 442 0 0 0.2 0.2 {}
+T {MSB: EN low: IB diode gate to VSS} -200 480 0 0 0.2 0.2 {}
+T {MSP: EN low: PMOS bias to VDD, all PMOS sources off} -200 502 0 0 0.2 0.2 {}
 T {input stage} 280 340 0 0 0.25 0.25 {}
 T {MT0 2u/2u: tail, 1.25 uA (half the 2-unit bias
 diode); NS ~0.77 V} 280 360 0 0 0.2 0.2 {}
 T {MI1 16u/4u: pair, INN side (diode side); weak
 inversion keeps V_SG low for CM 0.42 V at 1.14 V;
-64 um2 for offset} 280 398.0 0 0 0.2 0.2 {}
-T {MI2 16u/4u: pair, INP side; body = NS (own well)} 280 452.0 0 0 0.2 0.2 {}
+64 um2 for offset} 280 398 0 0 0.2 0.2 {}
+T {MI2 16u/4u: pair, INP side; body = NS (own well)} 280 452 0 0 0.2 0.2 {}
 T {ML1 2u/12u: mirror diode, long L so its gm_n/gm_p
 and mismatch are small; its gate area sets the
-mirror pole; NY ~0.34 V} 280 474.0 0 0 0.2 0.2 {}
+mirror pole; NY ~0.34 V} 280 474 0 0 0.2 0.2 {}
 T {ML2 2u/12u: mirror load; NX first-stage output
-~0.34 V} 280 528.0 0 0 0.2 0.2 {}
+~0.34 V} 280 528 0 0 0.2 0.2 {}
 T {second stage, Miller compensation} 700 340 0 0 0.25 0.25 {}
 T {M6 6.5u/2u: second stage, 10 uA; W set for V_GS6 = V_NY
 (zero systematic offset); gm2 sets p2 = gm2/C_L} 700 360 0 0 0.2 0.2 {}
 T {M7 8 units of 2u/2u (m=8): second-stage load, 8 x 1.25
-uA = 10 uA} 700 398.0 0 0 0.2 0.2 {}
+uA = 10 uA} 700 398 0 0 0.2 0.2 {}
 T {RZ w=0.5u l=70u: 35.7 k (32 to 39 k over the res
 corners): nulling resistor, puts the Miller zero in the
 LHP near 6 MHz, above the UGF, so its lead offsets the
 output pole of the real V_BP load. 40u (20 k) left PM
 57.1 to 61.1 deg on that load at typ, slow and fast
 (stab bench, under the 60 deg row); 60u gave 63.9, 80u
-69.4 deg but GM 16.4 dB (fast)} 700 436.0 0 0 0.2 0.2 {}
+69.4 deg but GM 16.4 dB (fast)} 700 436 0 0 0.2 0.2 {}
 T {MC 10u/10u x4 (m=4): Miller cap ~1 pF, PMOS gate on NZ,
 well on OUT; V_GB ~0 (depletion, ~2.5 fF/um2): UGF 1.5
 to 3.1 MHz, PM 66.8 to 70.6 deg, GM >= 17.3 dB on the
 real V_BP load over corners, -20..85 C, TR 0/31 (stab
-bench)} 700 554.0 0 0 0.2 0.2 {}
-T {MSX: EN low: X to VSS, M6 off} 700 640.0 0 0 0.2 0.2 {}
-T {MSO: EN low: OUT to VSS} 700 662.0 0 0 0.2 0.2 {}
+bench)} 700 554 0 0 0.2 0.2 {}
+T {MSX: EN low: X to VSS, M6 off} 700 640 0 0 0.2 0.2 {}
+T {MSO: EN low: OUT to VSS} 700 662 0 0 0.2 0.2 {}
 T {enable} 1160 340 0 0 0.25 0.25 {}
 T {MINP, MINN: inverter EN -> ENB} 1160 360 0 0 0.2 0.2 {}
-T {MSS: EN low: tail node to VSS} 1160 382.0 0 0 0.2 0.2 {}
+T {MSS: EN low: tail node to VSS} 1160 382 0 0 0.2 0.2 {}
 C {lab_wire.sym} 590 -160 0 0 {name=l9 sig_type=std_logic lab=VPB}
 C {lab_wire.sym} 400 -110 0 0 {name=l10 sig_type=std_logic lab=NS}
 C {lab_wire.sym} 380 90 0 0 {name=l11 sig_type=std_logic lab=NY}

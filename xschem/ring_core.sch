@@ -298,20 +298,20 @@ T {bias and decoupling} -500 300 0 0 0.25 0.25 {}
 T {MND: diode of the NMOS mirror: I_N = 5 uA in, V_GS ~0.45
 V (VBN = IBN)} -500 320 0 0 0.2 0.2 {}
 T {CBN: VBN decap ~0.2 pF to VSS: holds the mirror gate
-against the stages' Cgd kicks} -500 358.0 0 0 0.2 0.2 {}
+against the stages' Cgd kicks} -500 358 0 0 0.2 0.2 {}
 T {CBP: VBP decap ~0.8 pF to VR: V_SG,P steady against Cgd
-kicks; part of the opamp's load} -500 396.0 0 0 0.2 0.2 {}
+kicks; part of the opamp's load} -500 396 0 0 0.2 0.2 {}
 T {stages 1..5 (n1..n4, RING), alike} -20 300 0 0 0.25 0.25 {}
 T {MPS1..5: 2 units of 2u/1u (m=2): replicas of the follower PMOS; L = 1 um for output resistance} -20 320 0 0 0.2 0.2 {}
 T {MPI1..5: 0.3u/0.13u switch, narrow on purpose (D12): weak subthreshold overlap of the two halves at each trip;
-4u/0.13u gave b = -3.7 ppm/K^2, this gives -0.4} -20 342.0 0 0 0.2 0.2 {}
-T {MNI1..5: 0.15u/0.13u switch (minimum W): 2u gave b = -3.7, 0.25u -0.9; still carries 2 x I_N well before the rail} -20 380.0 0 0 0.2 0.2 {}
-T {MNS1..5: 2 units of 2u/2u (m=2) = 2 x diode MND: 1:1 per unit, L = 2 um for mirror accuracy} -20 402.0 0 0 0.2 0.2 {}
+4u/0.13u gave b = -3.7 ppm/K^2, this gives -0.4} -20 342 0 0 0.2 0.2 {}
+T {MNI1..5: 0.15u/0.13u switch (minimum W): 2u gave b = -3.7, 0.25u -0.9; still carries 2 x I_N well before the rail} -20 380 0 0 0.2 0.2 {}
+T {MNS1..5: 2 units of 2u/2u (m=2) = 2 x diode MND: 1:1 per unit, L = 2 um for mirror accuracy} -20 402 0 0 0.2 0.2 {}
 T {CN1..5, CP1..5: C_L: NMOS gate 1.80u x 2u + PMOS gate 1.80u x 2u. 1.88u set the trim centre (whole circuit near 20 MHz
 at SL 3, TR 16 at typ; ring bench 19.18 MHz with the 2.5 fF estimates); the drawn ring nodes carry ~5 fF more wire
 (1.6 % of f per fF), so 1.80u puts the extracted core back at 19.2 MHz (ring bench, typ, 27 C; 1.81u 19.13, 1.82u
 19.03 on the extraction of 733a0ab with its C_L widths edited); split N/P moves b by < 0.3. The C_L width must equal
-the cn/cp width of the drawn core (ring_core layout), else LVS fails.} -20 424.0 0 0 0.2 0.2 {}
+the cn/cp width of the drawn core (ring_core layout), else LVS fails.} -20 424 0 0 0.2 0.2 {}
 C {lab_wire.sym} 20 -180 0 0 {name=l1 sig_type=std_logic lab=p1}
 C {lab_wire.sym} 190 -40 0 0 {name=l2 sig_type=std_logic lab=n1}
 C {lab_wire.sym} 20 90 0 0 {name=l3 sig_type=std_logic lab=s1}
