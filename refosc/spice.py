@@ -124,7 +124,7 @@ def cells_text():
     return "\n".join(lines)
 
 
-def _spiceinit(folder):
+def _spiceinit(folder, init=()):
     src = os.environ.get("SPICE_USERINIT_DIR")
     if src and (Path(src) / ".spiceinit").exists():
         text = (Path(src) / ".spiceinit").read_text()
@@ -135,19 +135,21 @@ def _spiceinit(folder):
         text = kit.read_text()
     if "num_threads" not in text:
         text += "\nset num_threads=1\n"
+    text += "".join(f"\n{ln}\n" for ln in init)
     (Path(folder) / ".spiceinit").write_text(text)
 
 
-def run(deck, folder):
+def run(deck, folder, init=()):
     """Run deck (text) in folder; return (log text, cpu seconds). Raises SimError on any error.
-    A run is bounded by its own tran stop time."""
+    A run is bounded by its own tran stop time. init: lines added to the run's .spiceinit (such as
+    `osdi FILE`, which must come before the deck is read)."""
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     if not shutil.which("ngspice"):
         raise SimError("ngspice is not on PATH")
-    _spiceinit(folder)
+    _spiceinit(folder, init)
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     with open(folder / "run.log", "wb") as log:
