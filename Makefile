@@ -100,8 +100,13 @@ pex: layout
 sweep-long: deps rtl core
 	$(PYTHON) -m refosc.sweep_long $(if $(JOBS),--jobs $(JOBS))
 
-model:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# The Verilog-A model (model/refosc.va): OpenVAF build (build/model/refosc.osdi), then at each corner the block simulations and
+# the fit of the model bench (refosc/model.py) and a sweep of the compiled model over -20..85 C in
+# 1 C steps for all 256 code pairs: build/model/codes.csv, trimmed.csv, fit.txt and the datasheet's
+# plots (refosc/model_plots.py; copied to doc/ when small). JOBS corners at a time.
+model: deps core
+	$(PYTHON) -m refosc.model_sweep $(if $(CORNER),--corner $(CORNER)) $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m refosc.model_plots --doc
 
 clean:
 	rm -rf build

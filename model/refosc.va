@@ -60,7 +60,7 @@ module refosc_model(vdd, vss, en, sl0, sl1, sl2, tr0, tr1, tr2, tr3, tr4, f_mhz,
     parameter real vt_0 = 0.3, vt_1 = 0.0, vt_2 = 0.0;
     parameter real n_0 = 1.2,  n_1 = 0.0,  n_2 = 0.0;
     parameter real g_line = 0.0;
-    // ring_core: delay law (A, B in us*uA = pC/1e0... in s*uA; C, D in s, s*uA) and rail pull (1/V)
+    // ring_core: the delay law (A, B and D in s*uA, C in s) and the rail's pull k_R (1/V)
     parameter real a_0 = 0.0, a_1 = 0.0, a_2 = 0.0;
     parameter real b_0 = 0.0, b_1 = 0.0, b_2 = 0.0;
     parameter real c_0 = 1.0, c_1 = 0.0, c_2 = 0.0;

@@ -896,6 +896,38 @@ the fractional-frequency spectrum S_y; period jitter = T0 sqrt(integral of S_y s
   pole near 100 kHz) would take most of the hump, but it changes the drawn core and the loops'
   load; recorded on `signoff/pending` (stretch-jitter).
 
+## model
+
+The Verilog-A model (model/refosc.va) and its bench (refosc/model.py, blocks in refosc/blocks.py):
+iref, ptat_gen, fvf_reg and the opamp at DC and ring_core with lvl_shift on ideal sources, fitted at
+the corner, compared with the whole circuit at -20/27/85 C, 1.2 V.
+
+- **The plain delay law missed the ring by 0.5 %.** 1/f = A/I_N + B/I_P + C, with the rail as a
+  factor (1 + k_R (V_R - 0.95)) and I_P from the follower PMOS's EKV law, left residuals of +0.41 to
+  -0.51 % on ring runs at typ where I_N and V_SG,P move apart (eight runs at each of -20, 10, 27, 45
+  and 85 C). Cause: the ring is partly switch-limited, so the two halves' edges overlap and their
+  delays do not simply add. Fix: an overlap term D/sqrt(I_N I_P) (D comes out negative): at most
+  0.08 % on the same runs; the ring runs now sit on the trim's own path (TR 0/16/31 at SL 3, where
+  I_N and I_F move together) with single moves of I_N, V_SG,P (+-15 mV) and V_R (+25 mV) around
+  mid codes, 7 runs at each of -20, 10, 50 and 85 C; the fit holds 0.13 to 0.19 % over them.
+- **Supply current 20 % low.** The first model left out the opamp (typ: -19.7 % at SL 3, TR 16).
+  Fix: the opamp as the unity buffer at DC, biased as by iref's I_OA: -1.1 to -2.1 % at the six
+  pairs (typ and slow, 27 C). The start-up cell (under 1 uA when done) is left out.
+- **pre_osdi is not a command of this ngspice.** ngspice 45 answered "pre_osdi: no such command
+  available" and then did not know the model. Fix: an `osdi FILE` line in the run's .spiceinit,
+  read before the deck (as the kit's .spiceinit loads PSP); refosc/spice.py's run() takes such lines.
+- **Six digits.** `echo $&v(f_mhz)` prints six significant digits (2e-6 relative of f); the bench
+  prints the model's outputs with `print` at numdgt=10 and parses each line, refusing one it cannot
+  read.
+- **Which fault the comparison catches.** The model is fitted from the blocks at the same corner, so
+  a fault inside a block (a wrong slope-step resistor in ptat_gen, say) moves the block runs and the
+  whole circuit alike and the model follows it (reasoned from the fit, not simulated). What only the
+  comparison sees is what joins the blocks: the start-up cell, absent from every block run, and the
+  wiring of the top level. The planted fault kick_leak (tests/faults/kick_leak.patch) leaves the
+  start-up cell's kick into SI on through a 60 um device: the whole circuit runs at 21.29 MHz against
+  20.16 MHz (typ, SL 3, TR 16, 27 C) and err_pct is 7.68 % at typ (`signoff sim ... model --corner
+  typ --samples 0` on a patched copy); the row model_error fails.
+
 ## The kit's rules measured by the project's own script
 
 - **LU.b read two ways.** tools/kit_rules.py measures LU.b as the rule reads ("any portion" of an N+
