@@ -4,7 +4,7 @@
   model_r1_table.png   f at 27 C, 1.2 V against the TR code at each corner (its trimmed SL)
   model_sl_table.png   the slope of ln f (ppm/K) against the SL code at each corner (its trimmed TR)
 
-Each plot names its run (make model, the commit). With --doc, a plot of at most MAX_DOC_BYTES is
+Each plot names its run (make model, the commit that build/model/run.txt records). With --doc, a plot of at most MAX_DOC_BYTES is
 copied to doc/ as well.
 """
 import argparse
@@ -52,7 +52,10 @@ def main(argv=None):
     ap.add_argument("--doc", action="store_true", help="copy the small plots to doc/")
     a = ap.parse_args(argv)
     codes, trimmed = read("codes.csv"), read("trimmed.csv")
-    tag = f"make model, {commit()}"
+    run = SRC / "run.txt"
+    if not run.exists():
+        raise SystemExit(f"model_plots: {run} is missing: run 'make model'")
+    tag = f"make model, {run.read_text().strip()}"
     curves, chosen = defaultdict(list), {}
     for r in trimmed:
         curves[r["corner"]].append((float(r["temp_c"]), float(r["f_mhz"])))

@@ -9,6 +9,7 @@ Writes to build/model/:
                TR nearest 20 MHz at that SL, from the full 32-code table)
   fit.txt      the fitted parameters of each corner (the .model lines)
   refosc.osdi  the compiled model (OpenVAF)
+  run.txt      the commit of the run (named on the plots)
 and the datasheet's plots (refosc/model_plots.py). Nothing here is a sign-off figure: the model
 bench's err_pct is.
 """
@@ -86,6 +87,7 @@ def main(argv=None):
     names = a.corner or list(spice.corners())
     OUT.mkdir(parents=True, exist_ok=True)
     # OpenVAF first: a model that does not compile fails before any simulation
+    (OUT / "run.txt").unlink(missing_ok=True)
     osdi = model.compile_model(OUT)
     print(f"built {osdi}")
     with ThreadPoolExecutor(max(1, a.jobs)) as pool:
@@ -111,6 +113,8 @@ def main(argv=None):
                   f"{drift:.3f} %, idd {i[k27]:.2f} uA; fit residuals " +
                   ", ".join(f"{k} {v:.4g}" for k, v in res.items()))
             fp.write(f"* corner {name}\n{model.model_card(p)}\n\n")
+    from refosc.model_plots import commit
+    (OUT / "run.txt").write_text(commit() + "\n")
     print(f"wrote {OUT / 'codes.csv'}, {OUT / 'trimmed.csv'} and {OUT / 'fit.txt'}")
     print(f"cpu_s = {spice.cpu_total():.1f}")
     return 0
