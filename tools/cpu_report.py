@@ -1,6 +1,7 @@
 """CPU seconds per bench of a signoff run, from the logs it leaves: ngspice's analysis time (one
 thread) for decks, and the cpu_s that the command benches print (the CPU of all their ngspice runs,
-failed ones too; older logs: runs x cpu_s_per_run)."""
+failed ones too; older logs: runs x cpu_s_per_run). The reruns of each planted fault
+(FOLDER/faults/NAME/run/spec) count too, under FOLDER/fault NAME/BENCH: they are CI's CPU as well."""
 import re
 import sys
 from collections import defaultdict
@@ -16,8 +17,14 @@ def main(*outs):
             print(f"cpu_report: {spec} not found", file=sys.stderr)
             return 1
         tag = Path(out).name
-        for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
-            key = f"{tag}/{bench.name}"
+        trees = [(tag, spec)]
+        faults = Path(out) / "faults"
+        if faults.is_dir():
+            trees += [(f"{tag}/fault {f.name}", f / "run" / "spec") for f in sorted(faults.iterdir())
+                      if (f / "run" / "spec").is_dir()]
+        benches = [(t, b) for t, sp in trees for b in sorted(p for p in sp.iterdir() if p.is_dir())]
+        for t, bench in benches:
+            key = f"{t}/{bench.name}"
             for point in bench.iterdir():
                 for log in point.glob("*.log"):
                     text = log.read_text(errors="replace")
