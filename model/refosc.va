@@ -5,7 +5,7 @@
 // above VDD/2) to the ring's frequency, given as the voltage of f_mhz (1 V per MHz), and to the
 // supply current, drawn from vdd and also given as the voltage of idd_ua (1 V per uA). EN low: both 0.
 //
-// The equations are the architecture's "Principle", each term from one block (shared/architecture.md):
+// The equations are those of the architecture, section "Principle", each term from one block:
 //   I_N      = 1 / R(TR, T)                      iref: R is its trim network, a series string whose
 //                                                segments the TR bits short (two pieces: TR4 selects
 //                                                whether the A segments are in), in 1/uA

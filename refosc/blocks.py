@@ -1,7 +1,7 @@
 """Block simulations of the model bench: each block alone on ideal sources at one corner.
 
 Each function runs one ngspice deck in its own folder and returns numpy arrays. The blocks and what
-they give the model (shared/architecture.md, "Principle"):
+they give the model (the architecture, section "Principle"):
   iref      I_N and I_F over temperature for all 32 TR codes (IN, IF, IOA held at their loads' diode
             voltages, as in benches/blocks/iref_dc.sp)
   ptat_gen  V_REF and V_BPU over temperature for all 8 SL codes (as in ptat_gen_dc.sp)
