@@ -41,7 +41,7 @@ code pins are static: change them only with EN low.
 - EN rises (or VDD ramps with EN tied high): the start-up cell kicks both self-biased references
   (the PTAT core and the current reference) and holds UP low until both are up and VDD is above its
   detector's trip (1.099 – 1.109 V, worst of −20/27/85 C at the five corners, 28 mV hysteresis;
-  CI run of 1359d9a, extracted). The counter is held clear until UP.
+  CI run of 78c6eec, extracted). The counter is held clear until UP.
 - After UP the counter counts 32 ring cycles, then opens a glitch-free gate: CLK follows the ring and
   RDY rises.
 - EN low: every current off, V_R pulled to VSS, CLK and RDY low; EN high from any state restarts
@@ -51,7 +51,7 @@ code pins are static: change them only with EN low.
 
 ![start-up](plot_startup.png)
 
-Start-up at typ, trimmed codes (start-up bench, CI run of 1359d9a, extracted; plot by
+Start-up at typ, trimmed codes (start-up bench, CI run of 78c6eec, extracted; plot by
 tools/datasheet_plots.py).
 
 ## Trim procedure
@@ -62,16 +62,21 @@ At 1.2 V, on each part, with EN high (codes changed with EN low):
    product constant c = 2726 · b̂ ppm, b̂ = +0.09 ppm/K² (the trimmed curvature at typ): c = +245 ppm.
 3. At that SL: the final TR, nearest 20 MHz at 27 C.
 TR covers 17.51 to 23.00 MHz at typ at the chosen SL (31.3 %, steps under 1 %); the corners trim within TR 2 – 28 and SL 2 – 5,
-the 30 mismatch samples within TR 10 – 19 and SL 1 – 5 (CI run of 1359d9a, extracted). The trim
+the 30 mismatch samples within TR 10 – 19 and SL 1 – 5 (CI run of 78c6eec, extracted). The trim
 covers the corners plus 3 sigma of mismatch at typ, but not at slow and fast (−1.55 / +1.75 sigma;
 on `signoff/pending`, trim-3sigma).
 
 ![code tables](plot_codes.png)
 
+R1 table at the chosen SL, each corner (trim bench, CI run of 78c6eec), and every slope code at the
+final TR at typ (`make sweep-long` on a clean clone of 5984d02, doc/sweep_long.csv). The 27/85 C
+choice gives the code of least drift at typ, slow, fast and sf; at fs it picks SL 2 (0.315 %) where
+SL 3 would give 0.233 % (design notes, "Long sweeps").
+
 ## Electrical characteristics
 
 After trim, over the five corners (min / typ / max: the smallest, the typ corner's and the largest
-value), 1.2 V and 27 C unless stated. CI run of 1359d9a unless stated.
+value), 1.2 V and 27 C unless stated. CI run of 78c6eec unless stated.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
@@ -91,7 +96,7 @@ value), 1.2 V and 27 C unless stated. CI run of 1359d9a unless stated.
 | untrimmed f spread | sigma over 30 samples, mid codes | | 2.05 | | % | extracted |
 | ring rail V_R | 27 C, mid codes (line bench) | | 0.953 | | V | extracted |
 
-f against temperature after trim, each corner (trim bench, CI run of 1359d9a, extracted):
+f against temperature after trim, each corner (trim bench, CI run of 78c6eec, extracted):
 
 ![f against T](plot_f_vs_t.png)
 
@@ -103,20 +108,49 @@ f against supply after trim, each corner, at −20 and 85 C (same run):
 
 | figure | aim | value | source |
 |---|---|---|---|
-| drift at typ, −20 to 85 C | ≤ 0.5 % | 0.104 % | extracted, CI run of 1359d9a |
-| untrimmed f sigma | ≤ 3 % | 2.05 % | extracted, CI run of 1359d9a |
-| period jitter, rms | ≤ 50 ps | see below | ESTIMATE (noise bench) |
+| drift at typ, −20 to 85 C | ≤ 0.5 % | 0.104 % | extracted, CI run of 78c6eec |
+| untrimmed f sigma | ≤ 3 % | 2.05 % | extracted, CI run of 78c6eec |
+| period jitter, rms | ≤ 50 ps | 124.8 – 153.2 ps (typ 140.7; unmet) | ESTIMATE (noise bench, extracted, CI run of 78c6eec) |
 
 Period jitter is an **estimate**: ngspice has no periodic noise analysis. The noise bench takes
 .noise of V_R, V_BP and V_BN with the ring held at DC, weights them by the ring's measured gain
 (d ln f/dV of each), and integrates the fractional-frequency noise over 1 kHz to f0/2 with one
-period's sinc² window. The ring's own device noise is not in it.
+period's sinc² window. The ring's own device noise is not in it. By corner (typ / slow / fast / sf /
+fs): 140.7 / 143.7 / 124.8 / 132.0 / 153.2 ps; V_SG,P's and V_BN's shares are 54 to 85 ps each, V_R's
+14 to 28 ps. Most of it comes from a hump near 1 MHz where the bias loops peak (design notes, "Noise
+estimate"). The kit's rppd resistors make their thermal noise (a lone rppd: 1.000 × 4kTR).
+
+## Behavioural model
+
+model/refosc.va (Verilog-A, continuous time, no events; OpenVAF) gives f and the supply current from
+temperature, VDD and the codes, as the architecture's delay law with I_N(T, TR), V_SG,P(T, SL) and
+V_R(T, VDD) as its terms; its parameters are fitted at each corner from block simulations alone.
+Against the whole circuit (extracted) over −20/27/85 C at (SL, TR) = (3, 16), (0, 0), (7, 31),
+(0, 31), (7, 0) and the corner's trimmed pair, its largest frequency error is 0.146 / 0.151 / 0.239 /
+0.146 / 0.163 % at typ / slow / fast / sf / fs (limit 0.5 %; model bench, CI run of 78c6eec). Its
+supply current is 1.1 to 2.1 % under the transistors' (the start-up cell is left out). `make model`
+sweeps it over −20..85 C in 1 C steps for all 256 code pairs at each corner; after its own trim the
+model's drift is 0.056 / 0.043 / 0.078 / 0.045 / 0.274 % (model figures, `make model` on commit
+22ef769).
+
+![model: f after trim](model_f_trimmed.png)
+![model: R1 code table](model_r1_table.png)
+![model: slope code table](model_sl_table.png)
+
+## Clock-ready counter
+
+rtl/clk_ready.sv (SystemVerilog), placed and routed with the stock OpenROAD-flow-scripts platform
+ihp-sg13g2 (flow bench, CI run of 78c6eec): 60 cells, 1,083 µm² of cells in a 100 × 100 µm block,
+0 router and KLayout DRC violations (the chip-level density rules left to the chip's fill), and at
+20 MHz with a 5 % derate a setup slack of 13.06 / 14.03 ns and a hold slack of 0.617 / 0.112 ns at
+the library's slow / fast corners. Its Icarus bench: 0 failed checks and no X or Z on CLK or RDY at
+any time after the first clear.
 
 ## Area
 
 | part | area | source |
 |---|---|---|
-| ring core (five stages, bias mirror, decoupling) | 2,226 µm² | drawn, from the extraction (signoff/ring_core.toml, CI of 1359d9a) |
+| ring core (five stages, bias mirror, decoupling) | 2,226 µm² | drawn, from the extraction (signoff/ring_core.toml, CI of 78c6eec) |
 | the six other cells | 35,648 µm² | ESTIMATE from device areas (tools/area_estimate.py) |
 | the IP | about 37,900 µm² (0.038 mm²) | drawn core + ESTIMATE, without the wiring between the cells |
 
