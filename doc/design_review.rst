@@ -2,8 +2,9 @@ suwake_refosc: design review cases
 ==================================
 
 The project's one table of the design review's cases: D1 to D12 from the review of the plan, D13
-to D15 from the review of the design as built, and R1 to R3 from the second review of the plan
-(held here in the project's own words). Each row gives the failing case, its severity, the fix (or
+to D15 from the review of the design as built, R1 to R3 from the second review of the plan, and M1
+to M3 from the minor points that the first review folded into the plan (held here in the project's
+own words). Each row gives the failing case, its severity, the fix (or
 the reason for none) and the bench, test or run that covers it. "Owed" names the part of an issue
 that still owes the run; every owed or unmet item also stands on ``signoff/pending``.
 
@@ -52,11 +53,12 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
    * - D5
      - binding
      - A slope chosen from 27 C and 85 C leaves a parabola's residual at -20 C.
-     - The chord aims at c = 2726 b^ (b^ = +0.43 measured at typ, a product constant); the tilt
+     - The chord aims at c = 2726 b^ (b^ = +0.09 measured at typ, a product constant); the tilt
        carries a bow against the references' curvature (ptat_gen's V_REF star and V_CT divider):
-       \|b\| <= 0.7 ppm/K^2 at every corner.
+       \|b\| <= 0.5 ppm/K^2 at every corner (CI of 78c6eec, extracted core).
      - ``trim`` prints fit_a, fit_b, the worst temperature; project row ``curvature``;
-       ``make sweep-long`` (owed, third step of the order of work).
+       ``make sweep-long`` (doc/sweep_long.csv, clean clone of 5984d02): the chord picks the code of
+       least drift at four corners; at fs SL 2 gives 0.315 % where SL 3 gives 0.233 %.
    * - D6
      - binding
      - The self-biased references do not fit 1.14 V at slow.
@@ -179,3 +181,22 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
        by the trim's search inside the bench; row ``model_error``: worst 0.239 % (fast; typ 0.146,
        slow 0.151, sf 0.146, fs 0.163, `signoff sim ... model --samples 0` on commit 270de5a).
        Fault ``kick_leak`` (a start-up kick never released) fails the row: 7.68 % at typ.
+   * - M1
+     - minor
+     - The opamp's input range is 0.29 to 0.42 V over temperature, not 0.30 to 0.40 V.
+     - The PMOS-input pair works over 0.29 to 0.42 V (the opamp schematic states this range).
+     - ``stab`` (opamp phase margin at every corner) and ``headroom`` (hr_opamp at 1.14 V, -20 and
+       85 C, every code pair on its path): 76 mV or more (CI of 78c6eec).
+   * - M2
+     - minor
+     - The pass device's width belongs in the power-down budget.
+     - fvf_reg pulls the pass gate to VDD and V_R to VSS when EN is low; its leakage is in the
+       measured power-down current.
+     - ``pd`` bench, row ipd: 0.624 uA at fast, 85 C, 1.26 V (limit 1.0; CI of 78c6eec).
+   * - M3
+     - minor
+     - The jitter estimate must state its flicker-noise band.
+     - The noise bench integrates from 1 kHz (slower noise is wander, held by the drift and supply
+       rows) to f0/2, with one period's sinc^2 window; it prints band_lo_khz and band_hi_mhz.
+     - ``noise`` bench at every corner: 124.8 to 153.2 ps, an estimate, against the 50 ps stretch
+       aim (unmet, on ``signoff/pending``; CI of 78c6eec).
