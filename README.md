@@ -100,7 +100,7 @@ terms I_N(T, TR), V_SG,P(T, SL) and V_R(T, VDD). Its parameters are fitted at ea
 runs alone (refosc/model.py); the `model` bench compares it with the whole circuit (row above).
 `make model` on a clean clone of commit 1364169 chose on the model the same trimmed pairs as the bench's transistor
 search (typ SL 3 / TR 15, slow 5 / 28, fast 2 / 2, sf 3 / 14, fs 2 / 18) and gives, over -20..85 C
-in 1 C steps after that trim, a drift of 0.056 / 0.043 / 0.078 / 0.045 / 0.274 % (model figures,
+in 1 C steps after that trim, a drift of 0.055 / 0.043 / 0.078 / 0.045 / 0.274 % (model figures,
 not the trim bench's).
 
 ![model: f after trim](doc/model_f_trimmed.png)

@@ -130,7 +130,7 @@ Against the whole circuit (extracted) over −20/27/85 C at (SL, TR) = (3, 16), 
 0.146 / 0.163 % at typ / slow / fast / sf / fs (limit 0.5 %; model bench, CI run of 78c6eec). Its
 supply current is 1.1 to 2.1 % under the transistors' (the start-up cell is left out). `make model`
 sweeps it over −20..85 C in 1 C steps for all 256 code pairs at each corner; after its own trim the
-model's drift is 0.056 / 0.043 / 0.078 / 0.045 / 0.274 % (model figures, `make model` on commit
+model's drift is 0.055 / 0.043 / 0.078 / 0.045 / 0.274 % (model figures, `make model` on commit
 1364169 on a clean clone; the plots are from that run).
 
 ![model: f after trim](model_f_trimmed.png)
