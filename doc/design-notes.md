@@ -426,8 +426,46 @@ doc/ring_core_layout.png is tools/layout_png.py's picture of the layout (C_L 1.8
 - **I_PTAT follows the supply by 0.97 %** from 1.14 to 1.26 V at 27 C (headroom bench, every
   corner, 0.96 to 0.99 %), against D6's aim of 0.2 % (the stretch row sup_ptat). The mirror M1/M2
   has no cascode (D6's one V_BE plus one V_DS,sat), so M1's V_DS and Q8's collector follow VDD while
-  M2's and Q1's do not. Not mended here: a longer mirror moves I_PTAT's copies and so V_REF, which
-  is centred to put V_R at 0.95 V; the cause has not been split between M1 and Q8.
+  M2's and Q1's do not. Split (ptat_gen alone, typ, 27 C, M1's V_DS or Q8's V_CE held against VDD
+  by an ideal source): the loop's current (Q8's emitters) moves 0.33 % as built, 0.02 % with M1's
+  V_DS held, 0.30 % with Q8's V_CE held; M1's own current moves a further 0.64 % with its V_DS. M1's
+  V_DS is the cause, Q8's Early effect about 0.03 %. Not mended: four attempts, below.
+  Attempts, each judged by the headroom bench at typ (sup_ptat, hr_ptat_gen), V_REF from ptat_gen
+  alone (typ, 27 C, 1.2 V; 357.68 mV before):
+  1. A cascode MC1 (10u/0.5u) under M1 with its gate on the mirror's own diode SP: sup_ptat 0.247 %,
+     but M1 in triode (hr_ptat_gen -55.3 mV; 4u/1u and 20u/0.3u alike, -45 to -119 mV at
+     ptat_gen alone), V_REF -7.3 mV. Not kept: V_SG of the cascode is near V_SG of M2, so SP leaves
+     M1 no V_DS; the cell has no other bias that follows VDD.
+  2. Self-cascodes: every mirror unit a 2u/2u top over a 4 x 2u/1u bottom (M1, M2, MPT, MCT, MR4
+     alike, so V_REF stays: 357.4 mV): sup_ptat 0.899 %, hr_ptat_gen 182.0 mV. Not kept: in weak
+     inversion the bottom holds only a few V_T of V_DS, and the top's own output conductance still
+     follows VDD (a 4 x 2u/0.5u bottom under 2u/1.5u gave 1.10 %).
+  3. Longer mirror at the same W/L (M1, M2, MPT, MCT, MR4): 10u/10u sup_ptat 0.374 %, hr_ptat_gen
+     187.8 mV, V_REF 356.8 mV (6u/6u 0.503 %, ptat_gen alone). Not kept: 5x the length gives 2.6x
+     less, and 0.2 % would need about 30 um of L on nine units.
+  4. MC1 (8u/1u) under M1 with its gate on SPC, the Q8 collectors, which sit I_PTAT x RC
+     (RC 0.5u/190u, ~0.24 V) below SP; M2 stays a diode, so only M1's V_DS is held (M1's and M2's
+     V_DS differ, but neither follows VDD). With 2u/2u units M1 and MC1 cannot both keep 50 mV over
+     V_BE1 at 1.14 V (V_DS,sat 0.19 V at -20 C, 0.27 V at 85 C: MC1 -3 mV at 85 C), so the units are
+     8u/2u (W/L 4, V_DS,sat 0.13 / 0.18 V) and the start-up's sense MSP follows to 2u/2u (1/4 unit,
+     as before; at 0.5u/2u it would have sensed a quarter of its ~0.6 uA, under its 0.2 uA load).
+     RC sets the split between M1 and MC1 (ptat_gen alone, typ, -20 / 85 C: RC 175u M1 61 / 92,
+     MC1 94 / 94 mV; 200u 84 / 125 and 70 / 60 mV). Both margins subtract V_SG of M2 and MC1, so
+     they hardly move with the process. Headroom bench: sup_ptat 0.058 / 0.059 / 0.060 % and
+     hr_ptat_gen 73.8 / 71.7 / 72.8 mV (MC1 and M1) at typ / slow / fast, against 0.97 % and 191 to
+     195 mV before; the other blocks within 1 mV of before (hr_fvf typ 21.2 against 21.8 mV).
+     V_REF 357.91 mV at slow, 27 C, as before, and 0.3 to 0.4 mV steeper over -20..85 C (ptat_gen
+     alone at 1.14 V). Q8's collectors sit 0.32 V below their base at slow, -20 C (base current
+     unchanged, 0.47 nA a unit). Quick trim at typ on the extracted core (`REFOSC_CORE=extracted
+     python3 -m refosc.trim --quick --corner typ`): SL 3, TR 15 as before, f 19.9761 against
+     19.9756 MHz, untrimmed f at mid codes 20.1590 against 20.1597 MHz, drift 0.091 against 0.104 %,
+     b +0.161 against +0.142 ppm/K^2, idd 91.11 against 91.25 uA. Not run on this change: startup,
+     rest, detector, ramp, pd, line, stab, extremes and the full trim at the other corners; SP now
+     carries four times the gate area (nine units 8u/2u), which the start-up kick must pull down.
+     Not merged: the detector bench at slow then rose at 1.1104 V against the row detector_rise's
+     1.11 V (1.1089 V before; rest_failures 0), and the start-up and supply benches were not run on
+     it before this session's last CI. With it, the headroom bench's code path needed eighth steps: a half-level
+     point at slow found no operating point in quarter steps.
 
 ## opamp
 
