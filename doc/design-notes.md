@@ -939,10 +939,10 @@ the fractional-frequency spectrum S_y; period jitter = T0 sqrt(integral of S_y s
   the noise of iref's CTAT loop devices (P4, P2, P3, MQ3, R1, R2), which the loop suppresses below its
   unity gain and lets through near it: hence the two shares in phase. A doubled opamp Miller
   capacitor gave 132 ps, CBP 20u/20u 140 ps, a 20u/20u capacitor on V_REF 140 ps, CYB 24u/24u
-  139 ps (140.7 unchanged). Three attempts followed, each on its own branch (not merged),
+  139 ps (140.7 unchanged). Three attempts followed, each a scratch change outside the repository (not merged),
   judged by `signoff sim signoff/refosc.toml noise --corner typ --samples 0` and by at most two other
   benches at typ; none is kept, so the row stays unmet:
-  1. *A low-pass on iref's outputs* (branch attempt-iref-filter, commit 5bc5b4e): the output mirrors
+  1. *A low-pass on iref's outputs* (not merged): the output mirrors
      PIN and PIF take their gates from SCF, behind RSF (rppd 0.5u/250u, about 127 kOhm) and CSF
      (PMOS 20u/20u to VDD, about 4.5 pF): pole about 280 kHz, outside the CTAT loop (P4, P5, PIOA stay
      on SC). Noise bench, extracted core: 47.17 ps (V_SG,P 33.2, V_R 9.7, V_BN 17.4 ps), under the
@@ -951,21 +951,21 @@ the fractional-frequency spectrum S_y; period jitter = T0 sqrt(integral of S_y s
      0.85 MHz before: RSF loads SC), opamp and regulator unchanged. startup: t_ready 2.826 us
      (2.118 before) and ready_error 5.17 % (0.095 %) against 1 %: I_N and I_F reach their value
      through RSF CSF (0.57 us) after iref has started. A larger RC buys nothing (about 70 kHz: 47.0 ps in
-     the standalone copy; the rest is not iref's). Variant (branch attempt-iref-filter-kick, commit
-     080704c): MSF (NMOS 1u/0.13u) shorts RSF while iref's start path K is high: 47.17 ps, t_ready
+     the standalone copy; the rest is not iref's). Variant (not merged):
+     MSF (NMOS 1u/0.13u) shorts RSF while iref's start path K is high: 47.17 ps, t_ready
      2.568 us, ready_error 9.39 %: SCF follows the kick down and then lags SC's recovery. Not kept:
      it breaks ready_error. Open: holding SCF to SC until the core has settled (a switch on a signal
      that stays high for about 2 us after UP, which iref does not have).
-  2. *A low-pass to the ring's starving gates* (branch attempt-ring-core-filter, commit 668692d; the
+  2. *A low-pass to the ring's starving gates* (not merged; the
      schematic only, simulated with `--schematic`; the drawn core would need the same change, about
      2 x 1000 squares of rppd and 800 um^2 more of capacitor): RBP and RBN (rppd 0.5u/500u, about
      260 kOhm) from the pins to the gates BPG and BNG, CBP (to V_R, so V_SG,P is filtered) and CBN
-     20u/20u; pole about 130 kHz. The branch's bench observes the gates. Noise bench on the schematic
+     20u/20u; pole about 130 kHz. That change's bench observes the gates. Noise bench on the schematic
      core: 26.83 ps (V_SG,P 10.9, V_R 15.7, V_BN 10.9 ps) against 129.81 ps on the same core before;
      what is left is V_R's own share. startup (`--schematic`): t_ready 3.327 us (1.974 before),
      ready_error 10.18 % (0.073 %), f after 6 us 21.448 MHz (21.942): the gates settle through RC
      after the bias is up. Not kept: both start-up rows fail, and the drawn core changes.
-  3. *iref's loop compensation* (branch attempt-iref-cyb, commit 1089362): CYB 48u/48u (2x its
+  3. *iref's loop compensation* (not merged): CYB 48u/48u (2x its
      area). Noise bench, extracted core: 141.84 ps (64.9, 20.6, 69.6 ps). The loop's unity gain
      falls (stab: 0.47 MHz, 76.3 deg) and the hump moves down with it, its area nearly the same (the
      noise is the loop's own devices', let through above the loop's bandwidth wherever that is).
