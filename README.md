@@ -38,15 +38,18 @@ principle against the architecture; the design review's cases are in doc/design_
 
 ## Results
 
-Figures of the signoff run of the CI on a clean clone of commit 1359d9a (`signoff run
-signoff/refosc.toml`, every whole-circuit bench on the drawn ring core's extraction; SIGNOFF OPEN,
-with every open row on `signoff/pending`; both planted faults caught). signoff's table labels the
+Figures of the signoff run of the CI on a clean clone of commit 4c814fd, with an empty HOME
+(`signoff run signoff/refosc.toml`, every whole-circuit bench on the drawn ring core's extraction;
+SIGNOFF OPEN, with every open row on `signoff/pending`; the three planted faults half_count,
+iref_no_start and kick_leak caught; `signoff run signoff/ring_core.toml`: SIGNOFF PASS). The CI of
+78c6eec gave the same figures for every row (the datasheet names it). signoff's table labels the
 rows "met on the schematic" because the six other cells have no layout (the specification draws
-only the core); each run's cells.spice holds the core as "ring_core, extracted by Magic". CPU
-seconds summed over all benches in that CI: 6,347 (trim 3,689, startup 696, ramp 448, extremes
-389, plateaus 286, brownout 252, line 168, ring 131, detector 107, pd 57, stab 47, headroom 37,
-rest 34, ring_core's ring 6), with three other jobs running on the machine (5,245 in the quieter
-CI of 29f64a5 on the schematic).
+only the core); each run's cells.spice holds the core as "ring_core, extracted by Magic".
+CPU seconds summed over all benches in that CI, the planted faults' reruns included: 6,696 (trim
+3,376, model 782, startup 423, ramp 401, extremes 332, plateaus 261, brownout 223, model under the
+fault kick_leak 172, line 157, ring 124, detector 110, noise 85, flow 52, stab 48, fault
+iref_no_start 38, pd 36, headroom 35, rest 35, ring_core's ring 5); the whole CI took 1,063 s on
+eight cores.
 
 | row | limit | typ | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
