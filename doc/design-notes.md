@@ -1059,3 +1059,19 @@ DRC 0 (router 0, KLayout 0), 60 cells (16 of them hold delay cells), 1,083.2 um^
   on commit 44ff023). rtl/clk_ready.sv is unchanged. The test was seen to catch an X: with the
   count left out of the clear (a copy outside the project), x_failures = 364,303; the planted
   half_count fault still gives failures = 5.
+
+## Leaf schematics redrawn
+
+The seven leaf schematics were redrawn by hand with wires (supply at the top, VSS at the bottom,
+signal left to right); the Python writers of tools/sch are gone. tools/netlist_compare.py compared
+each new netlist with the one before (commit 1359d9a): 0 differences in ports, devices, parameters
+and pin nets for every cell, and `make netlist` writes the same files byte for byte.
+- **A wire's net name is not a label.** xschem ignores `lab=` on a wire (`N ... {lab=NET}`) when it
+  names the net: the net became netN, and the netlist differed from the old one in every pin on it.
+  Fix: a small wire label on each internal net, so every net keeps its name.
+- **xschem exits 10 on a shorted or misnamed net.** A wire that carried a net name that no label on it
+  gave, and two labels of different names on one wire, made xschem report "Net shorted" and exit
+  with status 10; tools/netlist.sh fails on it, as it should. Fix: the labels, per net.
+- **No picture from xschem headless.** Its PNG export needs a display, and ImageMagick drops the text
+  of its SVG export; the sheets were checked with a small matplotlib rendering of the .sch files
+  outside the repository, not in xschem itself (text sizes may differ a little there).
