@@ -1,11 +1,12 @@
 #!/usr/bin/env bash
 # flow bench (command, no corners): places and routes the clock-ready counter rtl/clk_ready.sv with
 # OpenROAD-flow-scripts on the kit's stock ihp-sg13g2 platform (flow/config.mk, flow/clk_ready.sdc),
-# runs the platform's KLayout DRC deck on the final GDS, then times the routed netlist itself with
+# fills the final GDS for density (flow/fill.py), runs the platform's KLayout DRC deck on it with every
+# rule on, then times the routed netlist itself with
 # OpenSTA, each corner loaded alone (slow: 1.08 V, 125 C; fast: 1.32 V, -40 C), with the extracted
 # parasitics and a 5 % derate (early 0.95, late 1.05). Prints `name = number`:
-#   drc_violations (detailed router's count + KLayout markers), setup/hold_slack_{slow,fast}_ns,
-#   cells, area_um2, cpu_s.
+#   drc_violations (detailed router's count + KLayout markers + fill clearance markers),
+#   setup/hold_slack_{slow,fast}_ns, cells, area_um2, density_<layer>_pct, cpu_s.
 # The flow runs afresh in $SIGNOFF_DIR (or build/flow) every time: nothing is reused. A missing tool,
 # a failed step, a missing report or an unparsed line exits non-zero, never a zero or a pass.
 set -euo pipefail
@@ -43,10 +44,42 @@ grep -q 'DRT-0198\] Complete detail routing' "$route_log" || fail "detailed rout
 drc_route=$(grep -E 'DRT-0199\] +Number of violations = [0-9]+\.$' "$route_log" | tail -n 1 \
   | grep -oE '[0-9]+\.$' | tr -d .)
 [ -n "$drc_route" ] || fail "no violation count in $route_log"
-# ... and the platform's KLayout deck on the final GDS. Its density rules (global density and
-# coverage per 800 um x 800 um of chip) are the chip's, met by the chip's fill, and are left to it:
-# a 100 um block alone cannot meet an Activ or GatPoly density. Every other rule is run.
-klayout -b -rd in_gds="$res/6_final.gds" -rd report_file="$out/drc.lyrdb" -rd densityRules=false \
+# ... then the block's density fill (flow/fill.py: Activ, GatPoly, Metal1-5 and TopMetal1-2 on the
+# filler datatype; it prints the density each layer reaches) ...
+filled="$out/6_final_filled.gds"
+klayout -b -r "$root/flow/fill.py" -rd in_gds="$res/6_final.gds" -rd out_gds="$filled" \
+  > "$out/fill.log" 2>&1 || { tail -n 20 "$out/fill.log" >&2; fail "the density fill failed"; }
+[ -s "$filled" ] || fail "the density fill wrote no GDS"
+dens=$(grep -E '^density_[a-z0-9]+_pct = [0-9]+\.[0-9]$' "$out/fill.log" || true)
+[ "$(printf '%s\n' "$dens" | grep -c .)" -eq 9 ] || fail "no density for each of the nine layers in $out/fill.log"
+echo "$dens"
+# ... its clearance: no fill shape may touch, overlap or come closer than the filler rules allow to a
+# drawn shape (same metal 0.42 um, TopMetal 3 um; Activ:filler 0.42 um to Activ and 1.1 um to
+# GatPoly and Cont; GatPoly:filler 1.1 um to Activ, GatPoly and Cont) ...
+cat > "$out/fill_check.py" <<'PYEOF'
+import pya
+ly = pya.Layout()
+ly.read(in_gds)
+top = ly.top_cell()
+def reg(l, d=0):
+    i = ly.find_layer(l, d)
+    return pya.Region() if i is None else pya.Region(top.begin_shapes_rec(i)).merged()
+checks = [(1, [(1, 0.42), (5, 1.1), (6, 1.1)]), (5, [(1, 1.1), (5, 1.1), (6, 1.1)])]
+checks += [(m, [(m, 0.42)]) for m in (8, 10, 30, 50, 67)] + [(m, [(m, 3.0)]) for m in (126, 134)]
+n = 0
+for fl, rules in checks:
+    f = reg(fl, 22)
+    for dl, d in rules:
+        r = reg(dl)
+        n += f.interacting(r).count() + f.separation_check(r, round(d / ly.dbu)).count()
+print(f"fill_markers = {n}")
+PYEOF
+klayout -b -r "$out/fill_check.py" -rd in_gds="$filled" > "$out/fill_check.log" 2>&1 \
+  || { tail -n 20 "$out/fill_check.log" >&2; fail "the fill clearance check failed"; }
+drc_fill=$(grep -E '^fill_markers = [0-9]+$' "$out/fill_check.log" | grep -oE '[0-9]+$' || true)
+[ -n "$drc_fill" ] || fail "no fill clearance count in $out/fill_check.log"
+# ... and the platform's KLayout deck on the filled GDS with every rule on, its density rules too.
+klayout -b -rd in_gds="$filled" -rd report_file="$out/drc.lyrdb" \
   -r "$drc_deck" > "$out/drc.log" 2>&1 || { tail -n 20 "$out/drc.log" >&2; fail "KLayout DRC failed"; }
 [ -s "$out/drc.lyrdb" ] || fail "KLayout DRC wrote no report"
 drc_klayout=$(python3 - "$out/drc.lyrdb" <<'EOF'
@@ -118,7 +151,8 @@ grep -E '^(cells = [0-9]+|area_um2 = [0-9.]+)$' "$out/sta_slow.log" || fail "no 
 
 echo "drc_route = $drc_route"
 echo "drc_klayout = $drc_klayout"
-echo "drc_violations = $((drc_route + drc_klayout))"
+echo "drc_fill = $drc_fill"
+echo "drc_violations = $((drc_route + drc_klayout + drc_fill))"
 # CPU of every tool this script started (flow, DRC, STA), summed.
 times > "$out/times.txt"
 cpu=$(tail -n 1 "$out/times.txt" | awk '{ t = 0; for (i = 1; i <= 2; i++) { split($i, p, /[ms]/); t += p[1] * 60 + p[2] } printf "%.1f", t }')
