@@ -1026,7 +1026,7 @@ parasitics and a 5 % derate (`bash flow/run.sh`, the `flow` bench). Figures: flo
 b6605a8: setup slack 13.064 ns slow / 14.034 ns fast, hold slack 0.617 ns slow / 0.112 ns fast
 (the flow's 0.1 ns hold margin on the sync[0] -> sync[1] pair), clock-gating hold 0.213 ns at fast,
 DRC 0 (router 0, KLayout 0), 60 cells (16 of them hold delay cells), 1,083.2 um^2 of cells on a
-100 x 100 um die, 54.8 s of CPU for the whole bench.
+100 x 100 um die, 54.8 s of CPU for the whole bench (57.9 s with the density fill below).
 
 - **The platform's power grid did not fit a core sized by utilisation.** At 30 % the core was
   48.5 um wide, and the grid's TopMetal1/2 straps (pitch 75.6 um, offset 13.6 um) stop pdngen with
@@ -1045,9 +1045,25 @@ DRC 0 (router 0, KLayout 0), 60 cells (16 of them hold delay cells), 1,083.2 um^
   edges. The clk port itself is declared a combinational generated clock, so it is never timed as
   data.
 - **KLayout DRC: 15 markers, all density rules.** The platform's deck checks global density and
-  coverage per 800 x 800 um of chip (Activ, GatPoly, Metal1 to TopMetal2); a 100 um block alone cannot
-  meet an Activ or GatPoly density, and the chip's fill meets them. The bench runs the deck with its
-  density rules off (its own switch) and every other rule on: 0 markers.
+  coverage (Activ 35-55 %, GatPoly 15 % or more, Metal1-5 35-60 %, TopMetal1/2 25-70 %) over the
+  block's outline; the routed block alone has Activ 10.5 %, GatPoly 8.4 %, Metal1 10.0 %, Metal2-5
+  0.6-1.7 %, TopMetal1/2 21-22 %. The bench first ran the deck with its density rules off. Fix: the
+  block is filled (flow/fill.py, on the filler datatype, sizes and clearances of the layout rules'
+  filler sections 5.6, 5.9, 5.18, 5.23, 5.26) and the deck runs with every rule on; a separate
+  count (drc_fill, part of drc_violations) fails any fill shape that touches or comes closer than the
+  filler rules to a drawn shape (seen to catch a fill square put on a Metal2 wire: 4 markers).
+  Flow bench on this change: 0 markers (router 0, KLayout 0 with density on, fill 0); densities
+  Activ 40.5 %, GatPoly 29.3 %, Metal1 36.4 %, Metal2 38.5 %, Metal3 39.7 %, Metal4 46.5 %, Metal5
+  47.1 %, TopMetal1 31.6 %, TopMetal2 32.6 %; slacks, cells and area unchanged (the fill is floating
+  and not in the SPEF); 57.9 s of CPU (about 4 s for fill and its check). Failures met on the way:
+  - The kit's filler script fills only inside an EdgeSeal's hole, which a block has not. Run on a
+    copy with a seal ring drawn around the outline (removed after), it left 7 markers: Activ 33.7 %
+    and Metal1-5 24.7-33.9 % (its fixed 3.4 um Activ squares and 3.5-4 um metal squares at 1.5-2 um
+    spaces on one grid, without a pass for the leftovers). Its metal spaces are set only in a dialog.
+  - ORFS's own metal fill (USE_FILL=1, the platform's fill rules) reached only Metal2-5 9.7-17.9 %
+    and put nothing on Metal1.
+  - The first own fill kept 1.0 um from every metal: Metal1 29.2 %. Metal1 now keeps the rule's
+    0.42 um (with the rule's 0.6 um fill space); Metal2-5 keep 1.0 um.
 - **Router pin access took most of the routing CPU** (13 s of 17 s in global routing): the
   platform's tracks miss the cells' grid. Fix: tracks at 0.48 um in x and 0.42 um in y on Metal1 to
   Metal5 (flow/make_tracks.tcl, MAKE_TRACKS); the bench went from 73 to 55 s of CPU, DRC still 0.
