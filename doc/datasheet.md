@@ -141,7 +141,7 @@ model's drift is 0.055 / 0.043 / 0.078 / 0.045 / 0.274 % (model figures, `make m
 
 rtl/clk_ready.sv (SystemVerilog), placed and routed with the stock OpenROAD-flow-scripts platform
 ihp-sg13g2 (flow bench, CI run of 78c6eec): 60 cells, 1,083 µm² of cells in a 100 × 100 µm block,
-0 router and KLayout DRC violations (the chip-level density rules left to the chip's fill), and at
+0 router and KLayout DRC violations (density rules on, after the block's own fill: flow/fill.py), and at
 20 MHz with a 5 % derate a setup slack of 13.06 / 14.03 ns and a hold slack of 0.617 / 0.112 ns at
 the library's slow / fast corners. Its Icarus bench: 0 failed checks and no X or Z on CLK or RDY at
 any time after the first clear.
