@@ -9,11 +9,18 @@
    ring; every figure below comes from the compiled model in ngspice.
 3. OpenVAF compiles model/refosc.va to an .osdi in the bench's folder; ngspice loads it (pre_osdi)
    and reads f_mhz and idd_ua at each point.
-4. The whole circuit (transistors, refosc/trim.py's runs) at COMPARE_TEMPS for each pair of PAIRS and
-   the corner's own trimmed pair (the trim's search, started from the model's prediction of the
-   codes). err_pct is the largest |f_model / f_transistor - 1| in %.
-Prints err_pct, the error of each pair and temperature, the trimmed pair, the fit residuals of each
-block and cpu_s. Any failed run, compile or unparsed line ends the bench with an error.
+4. The whole circuit (transistors, refosc/trim.py's runs) at COMPARE_TEMPS and the corner's supply
+   for each pair of PAIRS and the corner's own trimmed pair (the trim's search at 27 C, 1.2 V,
+   started from the model's prediction of the codes). err_pct is the largest
+   |f_model / f_transistor - 1| in %.
+5. The code extremes (the corners issue, part 5): SL 0 and 7 with TR 0 and 31 at -20 and 85 C and the
+   corner's supply are eight of those runs. Each must start and oscillate (cores in band, f in 10 to
+   40 MHz, its periods settled); extreme_failures counts those that did not, each reported with its
+   reason and never given a frequency. They run first; with any failure the comparison is not made
+   and err_pct is not printed (its row then fails as not measured).
+Prints err_pct, the error of each pair and temperature, the trimmed pair, extreme_failures and f of
+each extreme run, the fit residuals of each block and cpu_s. Any other failed run, compile or
+unparsed line ends the bench with an error.
 """
 import math
 import os
@@ -31,7 +38,9 @@ from refosc import blocks, measure, spice, trim
 RING_TEMPS = [-20.0, 10.0, 50.0, 85.0]
 COMPARE_TEMPS = [-20.0, 27.0, 85.0]
 PAIRS = [(3, 16), (0, 0), (7, 31), (0, 31), (7, 0)]
-VDD_COMPARE = 1.2            # the drift row's supply
+VDD_TRIM = 1.2               # the trim's supply (its search for the corner's trimmed pair)
+# the code extremes, a subset of the comparison's points: (SL, TR, T)
+EXTREMES = [(sl, tr, t) for t in (-20.0, 85.0) for sl in (0, 7) for tr in (0, 31)]
 K_B, Q_E = 1.380649e-23, 1.602176634e-19
 VA = spice.ROOT / "model" / "refosc.va"
 
@@ -343,11 +352,11 @@ def trimmed_pair(tm, p, osdi, out):
     """The corner's trimmed pair by the trim's own search (refosc/trim.py, steps 1 to 3 with the
     final TR from the provisional code's neighbours), each search started at the code that the
     model predicts, so that it closes in one or two transistor runs."""
-    pts = [(3, tr, 27.0, 1.2) for tr in range(32)]
+    pts = [(3, tr, 27.0, VDD_TRIM) for tr in range(32)]
     f27, _ = run_model(p, osdi, pts, out / "model_guess_tr")
     tr0 = int(np.argmin(np.abs(f27 * 1e6 - trim.F_TARGET)))
     tr_p = tm.search_tr(trim.SL_MID, tr0)
-    pts = [(sl, tr_p, t, 1.2) for sl in range(8) for t in (27.0, 85.0)]
+    pts = [(sl, tr_p, t, VDD_TRIM) for sl in range(8) for t in (27.0, 85.0)]
     fm, _ = run_model(p, osdi, pts, out / "model_guess_sl")
     chord = fm[1::2] / fm[0::2] - 1 - tm.c_target
     sl0 = int(np.argmin(np.abs(chord)))
@@ -361,12 +370,29 @@ def main(argv=None):
     p, res = fit_corner(name, c, seed, out)
     osdi = compile_model(out / "osdi")
     tm = trim.Trimmer(name, c, seed, out / "whole")
+    vdd = c["vdd"]
+    failures = 0
+    for sl, tr, temp in EXTREMES:
+        tag = f"sl{sl}_tr{tr}_{'m' if temp < 0 else ''}{abs(temp):g}c"
+        try:
+            r = tm.sim(sl, tr, temp, vdd)
+        except (spice.SimError, measure.MeasureError) as e:
+            failures += 1
+            print(f"model: the extreme run {tag} at {vdd:g} V failed: {e}", file=sys.stderr)
+            continue
+        print(f"f_ext_{tag}_mhz = {r.f / 1e6:.4f}")
+    print(f"extreme_failures = {failures}")
+    if failures:
+        print(f"model: {failures} extreme runs failed: the comparison is not made, err_pct not printed",
+              file=sys.stderr)
+        print(f"cpu_s = {spice.cpu_total():.1f}")
+        return 0
     sl_t, tr_t = trimmed_pair(tm, p, osdi, out)
     pairs = PAIRS + [(sl_t, tr_t)]
     keys = [(sl, tr, t) for sl, tr in pairs for t in COMPARE_TEMPS]
-    f_tr = np.array([r.f for r in tm.many([(sl, tr, t, VDD_COMPARE) for sl, tr, t in keys])]) / 1e6
-    idd_tr = np.array([tm.sim(sl, tr, 27.0, VDD_COMPARE).idd for sl, tr in pairs]) * 1e6
-    f_m, i_m = run_model(p, osdi, [(sl, tr, t, VDD_COMPARE) for sl, tr, t in keys], out / "model_compare")
+    f_tr = np.array([r.f for r in tm.many([(sl, tr, t, vdd) for sl, tr, t in keys])]) / 1e6
+    idd_tr = np.array([tm.sim(sl, tr, 27.0, vdd).idd for sl, tr in pairs]) * 1e6
+    f_m, i_m = run_model(p, osdi, [(sl, tr, t, vdd) for sl, tr, t in keys], out / "model_compare")
     err = (f_m / f_tr - 1) * 100
     for (sl, tr, t), e, a, b in zip(keys, err, f_m, f_tr):
         tag = f"sl{sl}_tr{tr}_{'m' if t < 0 else ''}{abs(t):g}c"

@@ -1007,6 +1007,18 @@ the corner, compared with the whole circuit at -20/27/85 C, 1.2 V.
   20.16 MHz (typ, SL 3, TR 16, 27 C) and err_pct is 7.68 % at typ (`signoff sim ... model --corner
   typ --samples 0` on a patched copy); the row model_error fails.
 
+## CI's CPU budget with the model in
+
+- **CI's CPU sum went over 7,200 s.** With the model bench (about 180 s of CPU a corner) and its
+  fault, CI's sum was 7,637 s (CI of 78c6eec, the fault kick_leak rerunning the model at five
+  corners: 951 s), then 6,696 s with the fault judged at typ (CI of 4c814fd) and 7,215 s with the same
+  benches (CI of 88bfa0b: every bench 5 to 25 % slower in CPU seconds than the run before, with
+  nothing else running on the machine). Cause: the sum left no margin for the machine's own spread.
+  Fix: the code extremes (SL 0/7 with TR 0/31 at -20 and 85 C and the corner's supply, eight
+  whole-circuit runs a corner) are points of the model bench's comparison, which now runs at the
+  corner's supply and counts them (row extremes, figure model.extreme_failures); the extremes bench,
+  332 to 391 s over the five corners, is gone. The trimmed pair is still searched at 1.2 V, 27 C.
+
 ## The kit's rules measured by the project's own script
 
 - **LU.b read two ways.** tools/kit_rules.py measures LU.b as the rule reads ("any portion" of an N+
