@@ -177,9 +177,9 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - minor
      - The model's three code pairs lie on one diagonal, where errors can cancel.
      - err_pct also at (0, 31), (7, 0) and the corner's trimmed pair.
-     - ``model`` bench at every corner: the six pairs at -20/27/85 C, 1.2 V, the trimmed pair found
-       by the trim's search inside the bench; row ``model_error``: worst 0.239 % (fast; typ 0.146,
-       slow 0.151, sf 0.146, fs 0.163, `signoff sim ... model --samples 0` on commit 270de5a).
+     - ``model`` bench at every corner: the six pairs at -20/27/85 C and the corner's supply, the
+       trimmed pair found by the trim's search (1.2 V, 27 C) inside the bench; row ``model_error``:
+       worst 0.321 % (fast; typ 0.146, slow 0.219, sf 0.146, fs 0.163; CI of f1c4b32).
        Fault ``kick_leak`` (a start-up kick never released) fails the row: 7.68 % at typ.
    * - M1
      - minor

@@ -78,7 +78,7 @@ eight cores.
 | brown-out to 0.8 V: ready again (µs) | ≤ 3 | | 2.798 | 2.033 | | |
 | quasi-static plateaus 0.80–1.14 V with UP or RDY and f off by > 1 % | 0 | 0 | 0 | 0 | | |
 | ring_core alone (drawn), curvature (ppm/K²) | ±1.0 | −0.276 | +0.918 | −1.266 (unmet) | −0.283 | −0.088 |
-| model error, −20/27/85 C, six code pairs (%) | ≤ 0.5 | 0.146 | 0.151 | 0.239 | 0.146 | 0.163 |
+| model error, −20/27/85 C, corner's supply, six code pairs (%) | ≤ 0.5 | 0.146 | 0.219 | 0.321 | 0.146 | 0.163 |
 | period jitter, rms, ESTIMATE (ps) | ≤ 50 (stretch) | 140.7 (unmet) | 143.7 (unmet) | 124.8 (unmet) | 132.0 (unmet) | 153.2 (unmet) |
 
 The clock-ready counter through the OpenROAD flow (flow bench, once): 0 DRC violations, setup
@@ -164,7 +164,7 @@ IP about 37,900 µm² (0.038 mm²) without the wiring between the cells.
 
 The test command of this project, run by `.ci/run`:
 
-    make test && make layout && signoff run signoff/refosc.toml && signoff run signoff/ring_core.toml
+    make test && make layout && signoff run -j 4 signoff/refosc.toml && signoff run signoff/ring_core.toml
 
 Files: `flow/` the counter's OpenROAD flow (configuration, SDC, bench script), `xschem/` leaf cells
 (hand-drawn schematics: supply at the top, VSS at the bottom, signal left to right, devices joined

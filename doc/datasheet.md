@@ -125,9 +125,10 @@ estimate"). The kit's rppd resistors make their thermal noise (a lone rppd: 1.00
 model/refosc.va (Verilog-A, continuous time, no events; OpenVAF) gives f and the supply current from
 temperature, VDD and the codes, as the architecture's delay law with I_N(T, TR), V_SG,P(T, SL) and
 V_R(T, VDD) as its terms; its parameters are fitted at each corner from block simulations alone.
-Against the whole circuit (extracted) over −20/27/85 C at (SL, TR) = (3, 16), (0, 0), (7, 31),
-(0, 31), (7, 0) and the corner's trimmed pair, its largest frequency error is 0.146 / 0.151 / 0.239 /
-0.146 / 0.163 % at typ / slow / fast / sf / fs (limit 0.5 %; model bench, CI run of 78c6eec). Its
+Against the whole circuit (extracted) over −20/27/85 C at the corner's supply, at (SL, TR) = (3, 16),
+(0, 0), (7, 31), (0, 31), (7, 0) and the corner's trimmed pair, its largest frequency error is
+0.146 / 0.219 / 0.321 / 0.146 / 0.163 % at typ / slow / fast / sf / fs (limit 0.5 %; model bench, CI
+run of f1c4b32). Its
 supply current is 1.1 to 2.1 % under the transistors' (the start-up cell is left out). `make model`
 sweeps it over −20..85 C in 1 C steps for all 256 code pairs at each corner; after its own trim the
 model's drift is 0.055 / 0.043 / 0.078 / 0.045 / 0.274 % (model figures, `make model` on commit
