@@ -38,18 +38,18 @@ principle against the architecture; the design review's cases are in doc/design_
 
 ## Results
 
-Figures of the signoff run of the CI on a clean clone of commit 4c814fd, with an empty HOME
-(`signoff run signoff/refosc.toml`, every whole-circuit bench on the drawn ring core's extraction;
-SIGNOFF OPEN, with every open row on `signoff/pending`; the three planted faults half_count,
-iref_no_start and kick_leak caught; `signoff run signoff/ring_core.toml`: SIGNOFF PASS). The CI of
-78c6eec gave the same figures for every row (the datasheet names it). signoff's table labels the
-rows "met on the schematic" because the six other cells have no layout (the specification draws
-only the core); each run's cells.spice holds the core as "ring_core, extracted by Magic".
-CPU seconds summed over all benches in that CI, the planted faults' reruns included: 6,696 (trim
-3,376, model 782, startup 423, ramp 401, extremes 332, plateaus 261, brownout 223, model under the
-fault kick_leak 172, line 157, ring 124, detector 110, noise 85, flow 52, stab 48, fault
-iref_no_start 38, pd 36, headroom 35, rest 35, ring_core's ring 5); the whole CI took 1,063 s on
-eight cores.
+Figures of the signoff run of the CI on a clean clone of commit ff25372, with an empty HOME
+(`signoff run -j 4 signoff/refosc.toml`, every whole-circuit bench on the drawn ring core's
+extraction; SIGNOFF OPEN, with every open row on `signoff/pending`; the three planted faults
+half_count, iref_no_start and kick_leak caught; `signoff run signoff/ring_core.toml`: SIGNOFF
+PASS). signoff's table labels the rows "met on the schematic" because the six other cells have no
+layout (the specification draws only the core); each run's cells.spice holds the core as
+"ring_core, extracted by Magic". CPU seconds summed over all benches in that CI, the planted faults'
+reruns included: 6,258 (trim 3,097, model 901, startup 446, ramp 404, plateaus 259, brownout 226,
+model under the fault kick_leak 200, line 140, ring 125, detector 114, noise 80, flow 66, stab 47,
+fault iref_no_start 39, pd 38, rest 38, headroom 32, ring_core's ring 5); the whole CI took 1,805 s
+on eight cores. The CI of 78c6eec gave the same figures for every row but the model's at slow and
+fast (then compared at 1.2 V; the datasheet names each run).
 
 | row | limit | typ | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ eight cores.
 | 1.14 → 1.26 V at mid codes, line bench (%) | ≤ 0.8 | 0.208 | 0.254 | 0.188 | 0.236 | 0.198 |
 | EN to clock-ready (µs) | ≤ 3.0 | 2.118 | 2.341 | 1.951 | 2.170 | 2.168 |
 | period error after ready (%) | ≤ 1.0 | 0.095 | 0.039 | 0.151 | 0.058 | 0.067 |
-| runs at the code extremes that failed (of 8) | 0 | 0 | 0 | 0 | 0 | 0 |
+| runs at the code extremes that failed (of 8; model bench) | 0 | 0 | 0 | 0 | 0 | 0 |
 | supply current (µA) | ≤ 160 (typ) | 91.25 | | | | |
 | power-down current (µA) | ≤ 1.0 (fast, 85 C) | | | 0.624 | | |
 | phase margin: opamp / fvf_reg no load / 33 µA / iref loop (deg) | ≥ 60 / 45 / 45 / 45 | 67.8 / 57.8 / 100.1 / 63.6 | 69.0 / 60.5 / 99.8 / 65.7 | 66.8 / 56.3 / 100.7 / 62.1 | 67.8 / 58.1 / 100.2 / 64.5 | 67.9 / 57.7 / 100.0 / 62.9 |

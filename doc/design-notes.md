@@ -1018,6 +1018,13 @@ the corner, compared with the whole circuit at -20/27/85 C, 1.2 V.
   whole-circuit runs a corner) are points of the model bench's comparison, which now runs at the
   corner's supply and counts them (row extremes, figure model.extreme_failures); the extremes bench,
   332 to 391 s over the five corners, is gone. The trimmed pair is still searched at 1.2 V, 27 C.
+  The model's error at the corner's supply: 0.219 % at slow and 0.321 % at fast (0.151 and 0.239 at
+  1.2 V), typ, sf and fs unchanged (CI of f1c4b32). That CI still summed 7,255 s: every bench was
+  slower again (trim 3,654 s against 3,376).
+- **CPU seconds depend on how many runs share the machine.** The trim at typ took 245.4 s of CPU run
+  alone (`signoff sim ... trim --corner typ --samples 0 -j 1`, commit f1c4b32) and 287.2 s inside
+  that CI, where signoff ran eight jobs at once on eight cores: about 17 % more for the same work.
+  The budget is a two-core machine's, which runs two at a time. Fix: CI runs `signoff run -j 4`.
 
 ## The kit's rules measured by the project's own script
 
