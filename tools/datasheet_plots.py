@@ -22,6 +22,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from refosc import spice  # noqa: E402
 DOC = ROOT / "doc"
 CORNERS = ["typ", "slow", "fast", "sf", "fs"]
 TEMPS = [-20, -5, 10, 27, 40, 55, 70, 85]
@@ -109,15 +111,10 @@ def plot_startup(folder):
     path = folder / "spec" / "startup" / "typ" / "startup.txt"
     if not path.exists():
         raise SystemExit(f"datasheet_plots: {path} is missing")
-    lines = path.read_text().splitlines()
-    names = lines[0].split()
     try:
-        d = np.array([[float(x) for x in ln.split()] for ln in lines[1:] if ln.strip()])
-    except ValueError as e:
-        raise SystemExit(f"datasheet_plots: {path}: unparsed line ({e})") from None
-    if d.ndim != 2 or d.shape[1] != len(names):
-        raise SystemExit(f"datasheet_plots: {path}: columns do not match {names}")
-    col = {n: d[:, i] for i, n in enumerate(names)}
+        col = spice.read_wrdata(path)      # the project's reader: refuses an unparsed or short file
+    except spice.SimError as e:
+        raise SystemExit(f"datasheet_plots: {e}") from None
     for n in ("time", "v(en)", "v(up)", "v(rdy)", "v(clk)", "v(xdut.vref)", "v(xdut.vr)"):
         if n not in col:
             raise SystemExit(f"datasheet_plots: {path} has no column {n}")
