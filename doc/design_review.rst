@@ -4,7 +4,7 @@ suwake_refosc: design review cases
 The project's one table of the design review's cases: D1 to D12 from the review of the plan, D13
 to D15 from the review of the design as built, R1 to R3 from the second review of the plan, and M1
 to M3 from the minor points that the first review folded into the plan (held here in the project's
-own words). Each row gives the failing case, its severity, the fix (or
+own words), and F1 from a fault found later in the built design. Each row gives the failing case, its severity, the fix (or
 the reason for none) and the bench, test or run that covers it. "Owed" names the part of an issue
 that still owes the run; every owed or unmet item also stands on ``signoff/pending``.
 
@@ -149,19 +149,23 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - major
      - The VDD detector tracks MOS thresholds, so UP can rise while the rail is out of
        regulation.
-     - A divider of VDD (rppd, open while EN is low) against ptat_gen's V_REF, with a PTAT offset
-       that follows the regulation supply's temperature slope, a V_BE guard below 1 V and 28 mV of
-       hysteresis: UP rises at 1.083 to 1.109 V over the corners and -20..85 C (detector bench on the
-       commit that made the detector fast enough for a brown-out). Open: EN rising
-       while VDD is below the trip gives a false UP for about 2 us (on ``signoff/pending``).
+     - A divider of VDD (rppd, open while EN is low) against the cell's own reference (a tap on two
+       npn V_BE), with the comparator pair's PTAT offset set so that the trip follows the regulation
+       supply's temperature slope, a V_BE guard below 1 V and 28 mV of hysteresis: UP rises at 1.089
+       to 1.1015 V over the corners and -20..85 C (detector bench, CI of CIREF). Open: EN rising
+       while VDD is below the trip gives a false UP (on ``signoff/pending``).
      - ``detector`` bench at every corner, -20/27/85 C, slow sweep: rows ``detector_rise`` (at most
-       1.11 V; worst 1.1094 V, slow, 85 C) and ``detector_regulation`` (the rise above the supply
-       where V_R and I_N are within 0.2 % of their 1.2 V values; worst 1.2 mV, slow, 85 C, before
-       the merge with iref's headroom change; 14.7 mV slow and 2.7 mV fast on commit bc02ed2);
+       1.11 V; worst 1.1015 V, sf, 85 C) and ``detector_regulation`` (the rise above the supply
+       where V_R and I_N are within 0.2 % of their 1.2 V values; worst 19.9 mV, fast, 85 C);
        ``plateaus`` bench (the whole circuit with the counter at 0.80 to 1.14 V in 50 mV steps, typ,
        slow and fast: row ``plateaus``, no plateau with UP or RDY high and f more than 1 % from its
        1.2 V value). EN rising below the trip: the ``detector`` bench's EN runs (1.00 and 1.05 V,
-       -20/27/85 C), row ``en_false_up``: 6 of 6 at every corner (open, on ``signoff/pending``).
+       -20/27/85 C), row ``en_false_up``: 5 or 6 of 6 at every corner (open, on ``signoff/pending``).
+   * - F1
+     - binding
+     - Mismatch put the detector's trip above 1.14 V (V_REF's spread, 3.8 V/V).
+     - Own reference: npn V_BE tap plus a density-ratio pair offset.
+     - ``trip`` bench, 30 samples: rows ``detector_rise_mismatch``, ``detector_regulation_mismatch``.
    * - R1
      - binding
      - Trimming only R1 cannot keep the TC once I_REF is a summed current.

@@ -2,14 +2,15 @@
 * the architecture's block diagram. The clock-ready counter (rtl/clk_ready.sv) is not in here: the
 * whole-circuit benches run it through d_cosim on CLK_RAW, EN and UP.
 *
-* Internal nets: SP, SI   sense/kick gates of the PTAT core and the current reference
-*                VREF     ~0.358 V reference of ptat_gen (+0.19 mV/K): the regulator's follower gate and
-*                         the start-up cell's VDD detector
+* Internal nets: SP, SI   sense/kick gates of the PTAT core and the current reference (SP also
+*                         biases the start-up cell's V_N, SI its comparator)
+*                VREF     ~0.358 V reference of ptat_gen (+0.19 mV/K): the regulator's follower gate
+*                         (the start-up cell's VDD detector has a reference of its own, V_N)
 *                VBPU     V_REF tilted by the slope code; VBP its unity-buffered copy (PMOS starving gates)
 *                VR       0.95 V ring rail;  IBN  I_N into the ring's NMOS mirror diode
 *                IF, IOA  bias currents into the regulator's and the opamp's NMOS diodes
 .subckt refosc VDD VSS EN SL0 SL1 SL2 TR0 TR1 TR2 TR3 TR4 CLK_RAW UP
-XSU VDD VSS EN SP SI VREF UP startup
+XSU VDD VSS EN SP SI UP startup
 XPT VDD VSS EN SL0 SL1 SL2 SP VREF VBPU ptat_gen
 XIR VDD VSS EN TR0 TR1 TR2 TR3 TR4 SI IBN IF IOA iref
 XOA VDD VSS EN IOA VBPU VBP VBP opamp

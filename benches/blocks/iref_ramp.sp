@@ -18,7 +18,7 @@ XMLN IN IN 0 0 sg13_lv_nmos w=2u l=1u
 XMLF IF IF 0 0 sg13_lv_nmos w=2u l=1u
 XMLO IOA IOA 0 0 sg13_lv_nmos w=1u l=1u
 XP VDD 0 EN SL0 SL1 SL2 SP VREF VBPU ptat_gen
-XS VDD 0 EN SP SI VREF UP startup
+XS VDD 0 EN SP SI UP startup
 .save @n.xmln.nsg13_lv_nmos[ids] v(vdd)
 .control
 tran 5n 25u 0 5n

@@ -21,7 +21,7 @@ XMLO IOA IOA 0 0 sg13_lv_nmos w=1u l=1u
 XP VDD 0 EN SL0 SL1 SL2 SP VREF VBPU ptat_gen
 * the start-up cell's SI pin through a 0 V source, so that its kick current is seen
 VKI SI SIS 0
-XS VDD 0 EN SP SIS VREF UP startup
+XS VDD 0 EN SP SIS UP startup
 .save @n.xmln.nsg13_lv_nmos[ids] i(vki) v(up)
 .control
 let tw = 0

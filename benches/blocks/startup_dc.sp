@@ -1,23 +1,22 @@
 startup_dc: sense thresholds and the VDD detector of the start-up cell, cores stood in by ideal currents
 * SP and SI are each a PMOS diode fed by a current source, like the cores' mirror gates: SP one unit (w=2u l=2u),
 * SI two (m=2), as iref's P2 has two units and the cell's SI copies are doubled to match.
-* V_REF is an ideal 0.3577 V (ptat_gen's V_REF at typ, 27 C, 1.2 V). The detector's own bias (tail,
-* guard, second stage) comes from SI as in the whole circuit.
+* The detector's reference V_N (its V_BE diodes' bias copies SP) and its own bias (tail, guard, second
+* stage, from SI) come from the stand-ins as in the whole circuit.
 * i_thr_p_ua / i_thr_i_ua: core current at which DSx crosses VDD/2 (the kick stops, UPx rises);
 * vok_rise_vdd_v / vok_fall_vdd_v: VDD detector threshold (VOK at VDD/2) up and down, cores at 2.5 uA
-* (a DC sweep: the static trip points, with V_REF held, so they differ from the whole references'
-* by V_REF's own line);
+* (a DC sweep: the static trip points, with the cores' currents held, so they differ from the whole
+* references' by the cores' own line);
 * guard_vdd_v: VDD where the guard (GL) releases on the way up; idd_cell_op_ua: the cell's current at
 * the corner's supply, with the parts i_div_ua (divider), i_tail_ua (comparator tail).
 .options method=gear reltol=1e-4 rshunt=1e12
 VDD VDD 0 {vdd}
 VEN EN 0 {vdd}
-VVR VREF 0 0.3577
 XPP SP SP VDD VDD sg13_lv_pmos w=2u l=2u
 XPI SI SI VDD VDD sg13_lv_pmos w=2u l=2u m=2
 ISP SP 0 2.5u
 ISI SI 0 2.5u
-XS VDD 0 EN SP SI VREF UP startup
+XS VDD 0 EN SP SI UP startup
 .control
 dc ISP 0 3u 0.01u
 let th = v(vdd)/2

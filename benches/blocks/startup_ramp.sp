@@ -19,7 +19,7 @@ XMLN IN IN 0 0 sg13_lv_nmos w=2u l=1u
 XMLF IF IF 0 0 sg13_lv_nmos w=2u l=1u
 XMLO IOA IOA 0 0 sg13_lv_nmos w=1u l=1u
 XP VDD 0 EN SL0 SL1 SL2 SP VREF VBPU ptat_gen
-XS VDDS 0 EN SP SI VREF UP startup
+XS VDDS 0 EN SP SI UP startup
 .save v(up) v(vdd) i(edds)
 .control
 tran 5n 40u 0 5n

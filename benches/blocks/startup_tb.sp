@@ -21,7 +21,7 @@ XMLN IN IN 0 0 sg13_lv_nmos w=2u l=1u
 XMLF IF IF 0 0 sg13_lv_nmos w=2u l=1u
 XMLO IOA IOA 0 0 sg13_lv_nmos w=1u l=1u
 XP VDD 0 EN SL0 SL1 SL2 SP VREF VBPU ptat_gen
-XS VDDS 0 EN SP SI VREF UP startup
+XS VDDS 0 EN SP SI UP startup
 .save v(vdd) v(en) v(up) v(sp) v(si) i(vdds) v(vref) @n.xmln.nsg13_lv_nmos[ids] @n.xp.xm1.nsg13_lv_pmos[ids] @n.xs.xmkp1.nsg13_lv_nmos[ids] @n.xs.xmki1.nsg13_lv_nmos[ids]
 .control
 tran 2n 9u

@@ -28,6 +28,11 @@ commit named in signoff/pending.
 - **The ring's stages are partly switch-limited** (ring_core entry): the minimum-size switches that
   cut the curvature make f depend on V_R (+0.04 %/mV at typ) and the switches, not only on the
   starving currents of the Principle's formula.
+- **The VDD detector compares against a reference of its own, not against V_REF** (startup entry,
+  "With mismatch the trip followed ptat_gen's V_REF"). Design review D15's fix compared a divider of
+  VDD against the zero-TC V_REF; V_REF's mismatch (its PTAT core's single Q1) put the trip off the
+  supply range on some parts. The detector's V_N is a tap on two V_BE, and the temperature
+  compensation is the comparator pair's current-density offset (n V_T ln 32).
 
 ## Benches and measurement
 
@@ -203,6 +208,12 @@ commit named in signoff/pending.
   starts at every crossing (rest). The whole set again on a clean clone of commit 62e8fa4 (`make
   crossings JOBS=6`: 55 jobs, none failed, the same 21 figures outside their rows as listed here,
   with ff_wcs's rise at 1.1115 V). Not mended in the start-up issue; on signoff/pending (crossings).
+  With the detector's own reference (the supply-detector issue; `python3 benches/detector.py
+  --corner CROSSING` at each crossing, since `make crossings` no longer runs: its extremes job names
+  a bench that the model bench absorbed, and its block decks go through `python3 -m refosc.spice`,
+  which stops with a NameError; both left as found): the rise is at most 1.1065 V (ff_wcs), 1.1008 V
+  (ff_cold, ff_hot_lowv), 1.1004 V (ss_hot) and 1.0919 V (ss_bcs), 12.7 mV or more above the
+  regulation supply; at ss_bcs the 1 ms ramp still ends with a reference out of band.
 
 ## ring_core
 
@@ -832,6 +843,47 @@ detector bench (references and start-up cell alone, slow sweep, -20/27/85 C) unl
   tests/faults/iref_no_start.patch) iref takes 3.8 us at typ. Whole circuit (startup bench): t_ready
   2.437 us at slow, 2.159 us at fast (2.422 and 2.136 on the CI run of f2bb7e2); ipd 0.403 uA at
   fast (pd bench; 0.376 before).
+- **With mismatch the trip followed ptat_gen's V_REF off the supply range (the supply-detector
+  issue).** The rise was 3.43 (V_REF - n V_T ln 4): 3.8 V/V of V_REF, whose mismatch sigma is 7.6 to
+  10.1 mV. The kit gives every npn13G2 10 % of area mismatch whatever its size, and the PTAT core's
+  Q1 is one device (7.7 mV of V_REF's sigma with Q1's mismatch alone; by estimate a bank would need
+  over 100 npn to bring V_REF to 2.5 mV). TR trims V_REF out of the frequency, not out of the detector. On
+  the 30 samples (trip bench, a DC sweep of the references and the start-up cell; circuit of
+  094db89) the rise had a sigma of 30 to 39 mV and reached 1.230 V at typ, 85 C and 1.238 V at slow,
+  85 C: 7 of 90 runs at typ and 10 of 60 at slow and fast above 1.14 V, where UP never rises on a
+  slow ramp; 18 and 12 runs rose under the regulation supply. Fix: a reference of the cell's own.
+  V_N = 0.2585 V_BE of two npn diodes (QD0, QD1, fed by an SP copy, MDQ) tapped by RG1/RG2, and
+  the pair's offset n V_T ln 32 from the current-density ratio (MC1 eight fingers of MC2's 16u/1u,
+  MC3:MC4 = 1:4): 108 mV at 27 C, +0.36 mV/K, within 0.1 mV over the five MOS corners (DC runs of
+  the pair alone), against V_N's -0.35 mV/K. After (trip bench on the circuit of this entry): sigma
+  6.6 to 9.5 mV, rise 1.078 to 1.110 V at typ, up to 1.116 V at slow and 1.108 V at fast, 85 C; the
+  rise stays 2 mV or more above the regulation supply on every sample. The trip's mismatch at typ,
+  27 C, split by device (mismatch on one group at a time): mirror MC3/MC4 4.6 mV, pair 2.6, V_N's
+  bias (PTAT core and MDQ) 2.2, QD0/QD1 2.0, resistors 1.3, tail and iref 0.9. Nominal (detector
+  bench): rise 1.089 to 1.1015 V, 19.9 mV or more above the regulation supply. Failures on the way:
+  - V_N's bias from an SI copy of 1u/4u (0.29 uA cold) against a string taking 0.28 uA: the diodes
+    starved cold (V_BE 0.552 V at -20 C against 0.586 V at 27 C). SP was kept over a larger SI copy: V_N then comes
+    up with ptat_gen (0.2 us), not with iref (1.4 to 1.9 us); its bias error (I_PTAT's) costs 2.2 mV.
+  - MC1 as one wide finger: at 32u/4u the trips spread from 1.058 V (slow) to 1.126 V (fast), and at
+    128u/1u with ng = 1 the pair's offset came out negative (a DC run of the pair alone); as fingers
+    of the MC2 unit it moves under 0.1 mV over the corners.
+  - MC3:MC4 = 1:8 (CA carrying a ninth of the 240 nA tail): CA's diode node followed the EN start too
+    slowly and UP fell again from 0.88 to 1.72 us after EN (startup bench, typ: t_ready 3.41 us).
+  - 1:4 at 240 nA with 0.15u/16u mirror units: on a rising supply CA must fall from the whole tail to
+    a fifth of it; on the 10 us ramp UP came only at 1.2 V at typ, and at slow RDY came too late for
+    the ramp bench to measure. The tail went to 480 nA and the units back to 0.15u/8u: ramp ready
+    2.417 us at slow.
+  - Eight separate MC1 devices: their drains loaded CA, and RDY came back 2.911 us after a brown-out
+    at slow (brownout bench, 3 us row); one device of eight fingers shares drains: 2.801 us.
+  - A fixed SI-copy current into CA with a 1:1 mirror, to shrink CA's swing: the offset then rests on
+    the match of two SI copies, and the trip's sigma rose to 19 to 28 mV.
+  - MC2 8u/1u with MC1 64u, to unload CA: MC2 ran in moderate inversion and the trips spread to
+    1.108 V at fast.
+  - The power-down current at fast rose from 0.624 to 0.729 uA: MC1's off leakage at ff, 85 C,
+    mirrored 4x by MC4 and fed through MC2 from the precharged CS. MCR holds CA at VSS while EN is
+    low: 0.653 uA (pd bench at fast).
+  Cost: the cell draws 2.6 to 2.9 uA when done at typ (1.75 to 1.81 before): V_N 0.7 uA, the tail
+  0.24 uA more; the string is 3.8 mm of 0.5 um rppd.
 - **V_GS CTAT with a loop gain of K = 2.** I(MQ3) came out at +7500 ppm/K and bent f(T): b -4.19
   at slow, -2.91 at sf, sf drift 1.08 % (trim --quick); the loop had only 13 dB and M5's V_DS
   followed VDD (0.80 % of I_N over 1.14-1.26 V, iref_dc). Fix: K = I(P4)/I(M5D) = 4 with
