@@ -164,7 +164,7 @@ IP about 37,900 µm² (0.038 mm²) without the wiring between the cells.
 
 The test command of this project, run by `.ci/run`:
 
-    make test && make layout && signoff run -j 4 signoff/refosc.toml && signoff run signoff/ring_core.toml
+    make test && make layout && signoff run -j 2 signoff/refosc.toml && signoff run signoff/ring_core.toml
 
 Files: `flow/` the counter's OpenROAD flow (configuration, SDC, bench script), `xschem/` leaf cells
 (hand-drawn schematics: supply at the top, VSS at the bottom, signal left to right, devices joined

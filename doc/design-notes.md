@@ -1077,6 +1077,16 @@ the corner, compared with the whole circuit at -20/27/85 C, 1.2 V.
   alone (`signoff sim ... trim --corner typ --samples 0 -j 1`, commit f1c4b32) and 287.2 s inside
   that CI, where signoff ran eight jobs at once on eight cores: about 17 % more for the same work.
   The budget is a two-core machine's, which runs two at a time. Fix: CI runs `signoff run -j 4`.
+- **The supply-detector issue's CI summed 8,252 s.** Its trip bench added 373 s (150 DC sweeps),
+  and every other bench took 20 to 30 % more CPU than in the CI of ff25372 (startup 586 against 446
+  s, trim 3,981 against 3,097): the machine, not the circuit. The old and new circuits' start-up
+  decks took 110.8 and 110.3 s alone, and the trim at typ of 094db89 (ff25372's circuit) took 307 s
+  alone against 245.4 s measured the same way on f1c4b32. Fixes, each measured: CI runs `signoff run -j 2`, as the
+  budget's two-core machine would (trim at typ and slow 309.0 and 335.7 s with two jobs against
+  337.8 and 379.0 s with four); the supply benches and the start-up bench step at most 1 ns instead
+  of 0.5 ns (ready times within 10 ns, errors within 0.03 %; the ramp at slow 90 s of CPU against
+  148 s, its first 7 us of low supply having been time points forced by the max step; the start-up
+  bench about 9 % less); the trip bench's typ samples run at -20 and 85 C, not 27 C (120 runs).
 
 ## The kit's rules measured by the project's own script
 
