@@ -152,7 +152,7 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - A divider of VDD (rppd, open while EN is low) against the cell's own reference (a tap on two
        npn V_BE), with the comparator pair's PTAT offset set so that the trip follows the regulation
        supply's temperature slope, a V_BE guard below 1 V and 28 mV of hysteresis: UP rises at 1.089
-       to 1.1015 V over the corners and -20..85 C (detector bench, CI of CIREF). Open: EN rising
+       to 1.1015 V over the corners and -20..85 C (detector bench, CI of 20d510b). Open: EN rising
        while VDD is below the trip gives a false UP (on ``signoff/pending``).
      - ``detector`` bench at every corner, -20/27/85 C, slow sweep: rows ``detector_rise`` (at most
        1.11 V; worst 1.1015 V, sf, 85 C) and ``detector_regulation`` (the rise above the supply
@@ -183,8 +183,8 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - err_pct also at (0, 31), (7, 0) and the corner's trimmed pair.
      - ``model`` bench at every corner: the six pairs at -20/27/85 C and the corner's supply, the
        trimmed pair found by the trim's search (1.2 V, 27 C) inside the bench; row ``model_error``:
-       worst 0.321 % (fast; typ 0.146, slow 0.219, sf 0.146, fs 0.163; CI of f1c4b32).
-       Fault ``kick_leak`` (a start-up kick never released) fails the row: 7.68 % at typ.
+       worst 0.321 % (fast; typ 0.147, slow 0.221, sf 0.149, fs 0.164; CI of 20d510b).
+       Fault ``kick_leak`` (a start-up kick never released) fails the row: 7.69 % at typ.
    * - M1
      - minor
      - The opamp's input range is 0.29 to 0.42 V over temperature, not 0.30 to 0.40 V.
@@ -196,11 +196,11 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - The pass device's width belongs in the power-down budget.
      - fvf_reg pulls the pass gate to VDD and V_R to VSS when EN is low; its leakage is in the
        measured power-down current.
-     - ``pd`` bench, row ipd: 0.624 uA at fast, 85 C, 1.26 V (limit 1.0; CI of 78c6eec).
+     - ``pd`` bench, row ipd: 0.653 uA at fast, 85 C, 1.26 V (limit 1.0; CI of 20d510b).
    * - M3
      - minor
      - The jitter estimate must state its flicker-noise band.
      - The noise bench integrates from 1 kHz (slower noise is wander, held by the drift and supply
        rows) to f0/2, with one period's sinc^2 window; it prints band_lo_khz and band_hi_mhz.
-     - ``noise`` bench at every corner: 124.8 to 153.2 ps, an estimate, against the 50 ps stretch
-       aim (unmet, on ``signoff/pending``; CI of 78c6eec).
+     - ``noise`` bench at every corner: 124.0 to 152.2 ps, an estimate, against the 50 ps stretch
+       aim (unmet, on ``signoff/pending``; CI of 20d510b).

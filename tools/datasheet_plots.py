@@ -131,7 +131,7 @@ def plot_startup(folder):
         a.legend(fontsize=6, loc="right")
         a.grid(alpha=0.3)
     axs[2].set_xlabel("time (us)")
-    axs[0].set_title("start-up at typ (1.2 V, 27 C, trimmed codes): start-up bench", fontsize=9)
+    axs[0].set_title("start-up at typ (1.2 V, 27 C, mid codes SL 3, TR 16): start-up bench", fontsize=9)
     fig.tight_layout()
     fig.savefig(DOC / "plot_startup.png", dpi=110, metadata=META)
     plt.close(fig)

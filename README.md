@@ -27,7 +27,7 @@ after enable and start-up.
 | ptat_gen | npn13G2 1:8 PTAT core; V_REF ≈ 0.358 V from a star of its own (+0.19 mV/K); V_BPU = V_REF tilted by the slope code SL about 27 C |
 | opamp | two-stage Miller buffer V_BPU → V_BP (PMOS starving gates) |
 | iref | PTAT Widlar current summed with V_GS/R2 of a weak-inversion NMOS (which tracks the MOS corner against the ring); TR sets R1 and R2 through one two-piece network |
-| startup | level-sensitive kick of both self-biased cores; UP when both are up and VDD is above a divider-against-V_REF detector (rises at 1.083 to 1.109 V, 28 mV hysteresis) |
+| startup | level-sensitive kick of both self-biased cores; UP when both are up and VDD is above a detector that compares a divider of VDD with a tap on two npn V_BE, its pair offset cancelling their slope (rises at 1.089 to 1.1015 V over the corners and −20..85 C, at most 1.116 V over the mismatch samples; 28 mV hysteresis) |
 | fvf_reg | folded flipped-voltage follower: V_R = V_REF + V_SG of a replica of the starving PMOS, 0.950 V at typ |
 | ring_core | five starved stages, NMOS bias mirror, V_BP and V_BN decoupling (the drawn core; simulated from its extraction) |
 | lvl_shift | squaring buffer on V_R and a cross-coupled shifter to VDD, with edge-rate capacitors: CLK_RAW |
@@ -38,57 +38,60 @@ principle against the architecture; the design review's cases are in doc/design_
 
 ## Results
 
-Figures of the signoff run of the CI on a clean clone of commit ff25372, with an empty HOME
-(`signoff run -j 4 signoff/refosc.toml`, every whole-circuit bench on the drawn ring core's
+Figures of the signoff run of the CI on a clean clone of commit 20d510b, with an empty HOME
+(`signoff run -j 2 signoff/refosc.toml`, every whole-circuit bench on the drawn ring core's
 extraction; SIGNOFF OPEN, with every open row on `signoff/pending`; the three planted faults
 half_count, iref_no_start and kick_leak caught; `signoff run signoff/ring_core.toml`: SIGNOFF
 PASS). signoff's table labels the rows "met on the schematic" because the six other cells have no
 layout (the specification draws only the core); each run's cells.spice holds the core as
 "ring_core, extracted by Magic". CPU seconds summed over all benches in that CI, the planted faults'
-reruns included: 6,258 (trim 3,097, model 901, startup 446, ramp 404, plateaus 259, brownout 226,
-model under the fault kick_leak 200, line 140, ring 125, detector 114, noise 80, flow 66, stab 47,
-fault iref_no_start 39, pd 38, rest 38, headroom 32, ring_core's ring 5); the whole CI took 1,805 s
-on eight cores. The CI of 78c6eec gave the same figures for every row but the model's at slow and
-fast (then compared at 1.2 V; the datasheet names each run).
+reruns included: 8,039 (trim 3,648, model 1,034, startup 497, ramp 483, trip 376, plateaus 367,
+brownout 338, model under the fault kick_leak 327, ring 194, detector 187, line 147, noise 98, flow
+72, stab 61, fault iref_no_start 56, headroom 50, rest 50, pd 46, ring_core's ring 8): over the
+7,200 s budget on this machine, whose speed varied by a third within the day (on
+`signoff/pending`, ci-cpu); the whole CI took 4,328 s with two jobs on eight cores.
 
 | row | limit | typ | slow | fast | sf | fs |
 |---|---|---|---|---|---|---|
-| f after trim, extracted core (MHz) | 19.8 – 20.2 | 19.976 | 20.015 | 19.958 | 20.001 | 19.928 |
+| f after trim, extracted core (MHz) | 19.8 – 20.2 | 19.975 | 20.015 | 19.958 | 20.001 | 19.928 |
 | trimmed TR (at least 2 codes spare) | 2 – 29 | 15 | 28 | 2 | 14 | 18 |
 | chosen SL (at least 1 code spare) | 1 – 6 | 3 | 5 | 2 | 3 | 2 |
-| largest R1 step (%) | ≤ 1.5 | 0.951 | 0.928 | 0.966 | 0.917 | 0.976 |
-| drift −20..85 C (%) | ≤ 1.0 | 0.104 | 0.024 | 0.078 | 0.118 | 0.315 |
-| curvature b of f(T) (ppm/K²) | ±1.0 | +0.142 | −0.017 | +0.252 | −0.039 | +0.474 |
-| 1.14 → 1.26 V after trim, corner's temperature (%) | ≤ 0.8 | 0.242 | 0.286 | 0.198 | 0.255 | 0.171 |
-| 1.14 → 1.26 V after trim, −20 C / 85 C (%) | ≤ 0.8 | 0.215 / 0.255 | 0.286 / 0.301 | 0.152 / 0.198 | 0.254 / 0.274 | 0.155 / 0.190 |
-| 1.14 → 1.26 V at mid codes, line bench (%) | ≤ 0.8 | 0.208 | 0.254 | 0.188 | 0.236 | 0.198 |
-| EN to clock-ready (µs) | ≤ 3.0 | 2.118 | 2.341 | 1.951 | 2.170 | 2.168 |
-| period error after ready (%) | ≤ 1.0 | 0.095 | 0.039 | 0.151 | 0.058 | 0.067 |
+| largest R1 step (%) | ≤ 1.5 | 0.951 | 0.928 | 0.968 | 0.916 | 0.980 |
+| drift −20..85 C (%) | ≤ 1.0 | 0.109 | 0.022 | 0.077 | 0.116 | 0.313 |
+| curvature b of f(T) (ppm/K²) | ±1.0 | +0.152 | −0.019 | +0.246 | −0.048 | +0.457 |
+| 1.14 → 1.26 V after trim, corner's temperature (%) | ≤ 0.8 | 0.231 | 0.283 | 0.199 | 0.258 | 0.169 |
+| 1.14 → 1.26 V after trim, −20 C / 85 C (%) | ≤ 0.8 | 0.206 / 0.258 | 0.283 / 0.299 | 0.154 / 0.199 | 0.245 / 0.271 | 0.158 / 0.193 |
+| 1.14 → 1.26 V at mid codes, line bench (%) | ≤ 0.8 | 0.208 | 0.253 | 0.187 | 0.237 | 0.199 |
+| EN to clock-ready (µs) | ≤ 3.0 | 1.969 | 2.238 | 1.864 | 1.962 | 1.978 |
+| period error after ready (%) | ≤ 1.0 | 0.084 | 0.026 | 0.137 | 0.055 | 0.060 |
 | runs at the code extremes that failed (of 8; model bench) | 0 | 0 | 0 | 0 | 0 | 0 |
-| supply current (µA) | ≤ 160 (typ) | 91.25 | | | | |
-| power-down current (µA) | ≤ 1.0 (fast, 85 C) | | | 0.624 | | |
-| phase margin: opamp / fvf_reg no load / 33 µA / iref loop (deg) | ≥ 60 / 45 / 45 / 45 | 67.8 / 57.8 / 100.1 / 63.6 | 69.0 / 60.5 / 99.8 / 65.7 | 66.8 / 56.3 / 100.7 / 62.1 | 67.8 / 58.1 / 100.2 / 64.5 | 67.9 / 57.7 / 100.0 / 62.9 |
+| supply current (µA) | ≤ 160 (typ) | 92.17 | | | | |
+| power-down current (µA) | ≤ 1.0 (fast, 85 C) | | | 0.653 | | |
+| phase margin: opamp / fvf_reg no load / 33 µA / iref loop (deg) | ≥ 60 / 45 / 45 / 45 | 67.8 / 57.5 / 100.3 / 63.6 | 69.0 / 60.1 / 99.9 / 65.7 | 66.8 / 55.9 / 101.0 / 62.1 | 67.8 / 57.7 / 100.4 / 64.5 | 67.9 / 57.4 / 100.2 / 62.9 |
 | headroom at 1.14 V: ptat_gen / opamp / iref (mV) | ≥ 50 | 194 / 112 / 71 | 195 / 142 / 64 | 191 / 76 / 57 | 195 / 134 / 75 | 194 / 91 / 61 |
 | headroom at 1.14 V: fvf_reg pass device (mV) | ≥ 50 | 21.8 (unmet) | −24.1 (unmet) | 67.7 | 40.4 (unmet) | 4.8 (unmet) |
-| supply detector: rising trip, worst of −20/27/85 C (V) | ≤ 1.11 | 1.103 | 1.109 | 1.099 | 1.103 | 1.103 |
-| detector: trip above the regulation supply (mV) | ≥ 0 | 20.2 | 25.8 | 12.2 | 16.1 | 23.6 |
-| EN rising at 1.00/1.05 V: runs with a false UP (of 6) | 0 | 6 (unmet) | 5 (unmet) | 5 (unmet) | 5 (unmet) | 6 (unmet) |
+| supply detector: rising trip, worst of −20/27/85 C (V) | ≤ 1.11 | 1.0980 | 1.1004 | 1.1008 | 1.1015 | 1.0945 |
+| detector: trip above the regulation supply (mV) | ≥ 0 | 24.7 | 24.5 | 19.9 | 25.0 | 24.7 |
+| detector, 30 mismatch samples: highest rising trip (V; typ at −20/85 C, slow and fast at 85 C) | ≤ 1.14 | 1.110 | 1.116 | 1.108 | | |
+| detector, 30 mismatch samples: least trip above the regulation supply (mV; same runs) | ≥ 0 | 4 | 4 | 2 | | |
+| EN rising at 1.00/1.05 V: runs with a false UP (of 6) | 0 | 5 (unmet) | 5 (unmet) | 6 (unmet) | 6 (unmet) | 6 (unmet) |
 | forced rest states that did not start | 0 | 0 | 0 | 0 | 0 | 0 |
-| 10 µs ramp: clock-ready after VDD = 1.14 V (µs) | 0 – 3 | 2.231 | 2.575 | 1.987 | | |
-| brown-out to 0.8 V: ready again (µs) | ≤ 3 | | 2.798 | 2.033 | | |
+| 10 µs ramp: clock-ready after VDD = 1.14 V (µs) | 0 – 3 | 2.186 | 2.418 | 1.956 | | |
+| brown-out to 0.8 V: ready again (µs) | ≤ 3 | | 2.809 | 2.080 | | |
 | quasi-static plateaus 0.80–1.14 V with UP or RDY and f off by > 1 % | 0 | 0 | 0 | 0 | | |
 | ring_core alone (drawn), curvature (ppm/K²) | ±1.0 | −0.276 | +0.918 | −1.266 (unmet) | −0.283 | −0.088 |
-| model error, −20/27/85 C, corner's supply, six code pairs (%) | ≤ 0.5 | 0.146 | 0.219 | 0.321 | 0.146 | 0.163 |
-| period jitter, rms, ESTIMATE (ps) | ≤ 50 (stretch) | 140.7 (unmet) | 143.7 (unmet) | 124.8 (unmet) | 132.0 (unmet) | 153.2 (unmet) |
+| model error, −20/27/85 C, corner's supply, six code pairs (%) | ≤ 0.5 | 0.147 | 0.221 | 0.321 | 0.149 | 0.164 |
+| period jitter, rms, ESTIMATE (ps) | ≤ 50 (stretch) | 139.7 (unmet) | 142.8 (unmet) | 124.0 (unmet) | 131.1 (unmet) | 152.2 (unmet) |
 
 The clock-ready counter through the OpenROAD flow (flow bench, once): 0 DRC violations, setup
 slack 13.06 / 14.03 ns and hold slack 0.617 / 0.112 ns at the library's slow / fast corners with a
 5 % derate; its Icarus bench 0 failures and 0 unknown outputs after reset.
 
-Over the 30 mismatch samples at typ: drift 0.032 – 0.230 % (limit 1.5), trimmed TR 10 – 19, SL
-1 – 5, and a sigma of the untrimmed f at mid codes of 2.05 % (stretch row, at most 3 %). The period
-error after each supply case is under 0.07 %. The stretch row drift_typ (extracted core, at most
-0.5 %): 0.104 %. `make crossings` (outside CI, on the schematic with the wire-load estimates of
+Over the 30 mismatch samples at typ: drift 0.028 – 0.252 % (limit 1.5), trimmed TR 11 – 23, SL
+1 – 4, and a sigma of the untrimmed f at mid codes of 2.61 % (stretch row, at most 3 %); the supply
+detector (trip bench, a DC sweep of VDD) rises at 1.078 – 1.110 V at typ (−20 and 85 C), 1.078 – 1.116 V
+at slow and 1.084 – 1.108 V at fast (85 C), 2 mV or more above the regulation supply. The period error after each supply case is
+under 0.11 %. The stretch row drift_typ (extracted core, at most 0.5 %): 0.109 %. `make crossings` (outside CI, on the schematic with the wire-load estimates of
 commit 836b9da) is recorded in the design notes, with its misses on `signoff/pending`.
 
 `make typ` on commit a8c66bc (before the layout): SL 4, TR 15, 19.948 MHz, 91.2 µA, EN to
@@ -123,11 +126,12 @@ printed f after trim extracted / schematic: typ 19.976 / 20.043 MHz (TR 15 / 6),
 20.018 (TR 28 / 17), fast 19.958 / 21.137 (TR 2 / 0: the schematic, without wiring, runs out of
 TR), sf 20.001 / 20.054, fs 19.928 / 20.076; drift at typ 0.104 / 0.170 %.
 
-Area (same CI, tools/area_estimate.py): the drawn core 2,226 µm². The rest is an **estimate** from
-device areas, not a layout: each device's box as the kit's generator draws it, grown by a 2.26 µm
-halo, the one that makes the drawn core's own devices add up to its drawn area: ptat_gen 8,943,
-iref 9,951, startup 9,591, fvf_reg 3,384, opamp 2,873, lvl_shift 905 µm²; the rest 35,648 µm², the
-IP about 37,900 µm² (0.038 mm²) without the wiring between the cells.
+Area (CI of 20d510b, tools/area_estimate.py): the drawn core 2,226 µm². The rest is an **estimate**
+from device areas, not a layout: each device's box as the kit's generator draws it, grown by a
+2.26 µm halo, the one that makes the drawn core's own devices add up to its drawn area: ptat_gen
+8,943, iref 9,951, startup 16,873 (its two rppd strings are 6.1 mm long), fvf_reg 3,384, opamp
+2,873, lvl_shift 905 µm²; the rest 42,930 µm², the IP about 45,200 µm² (0.045 mm²) without the
+wiring between the cells.
 
 ![ring core layout](doc/ring_core_layout.png)
 

@@ -40,8 +40,9 @@ code pins are static: change them only with EN low.
 
 - EN rises (or VDD ramps with EN tied high): the start-up cell kicks both self-biased references
   (the PTAT core and the current reference) and holds UP low until both are up and VDD is above its
-  detector's trip (1.099 – 1.109 V, worst of −20/27/85 C at the five corners, 28 mV hysteresis;
-  CI run of 78c6eec, extracted). The counter is held clear until UP.
+  detector's trip (1.0945 – 1.1015 V, worst of −20/27/85 C at the five corners, 27 – 28 mV
+  hysteresis; over 30 mismatch samples at most 1.110 V at typ and 1.116 V at slow, 85 C, on a
+  quasi-static ramp; CI run of 20d510b). The counter is held clear until UP.
 - After UP the counter counts 32 ring cycles, then opens a glitch-free gate: CLK follows the ring and
   RDY rises.
 - EN low: every current off, V_R pulled to VSS, CLK and RDY low; EN high from any state restarts
@@ -51,7 +52,7 @@ code pins are static: change them only with EN low.
 
 ![start-up](plot_startup.png)
 
-Start-up at typ, trimmed codes (start-up bench, CI run of 78c6eec, extracted; plot by
+Start-up at typ, mid codes SL 3, TR 16 (start-up bench, CI run of 20d510b, extracted; plot by
 tools/datasheet_plots.py).
 
 ## Trim procedure
@@ -62,13 +63,13 @@ At 1.2 V, on each part, with EN high (codes changed with EN low):
    product constant c = 2726 · b̂ ppm, b̂ = +0.09 ppm/K² (the trimmed curvature at typ): c = +245 ppm.
 3. At that SL: the final TR, nearest 20 MHz at 27 C.
 TR covers 17.51 to 23.00 MHz at typ at the chosen SL (31.3 %, steps under 1 %); the corners trim within TR 2 – 28 and SL 2 – 5,
-the 30 mismatch samples within TR 10 – 19 and SL 1 – 5 (CI run of 78c6eec, extracted). The trim
+the 30 mismatch samples within TR 11 – 23 and SL 1 – 4 (CI run of 20d510b, extracted). The trim
 covers the corners plus 3 sigma of mismatch at typ, but not at slow and fast (−1.55 / +1.75 sigma;
 on `signoff/pending`, trim-3sigma).
 
 ![code tables](plot_codes.png)
 
-R1 table at the chosen SL, each corner (trim bench, CI run of 78c6eec), and every slope code at the
+R1 table at the chosen SL, each corner (trim bench, CI run of 20d510b), and every slope code at the
 final TR at typ (`make sweep-long` on a clean clone of 5984d02, doc/sweep_long.csv). The 27/85 C
 choice gives the code of least drift at typ, slow, fast and sf; at fs it picks SL 2 (0.315 %) where
 SL 3 would give 0.233 % (design notes, "Long sweeps").
@@ -76,27 +77,30 @@ SL 3 would give 0.233 % (design notes, "Long sweeps").
 ## Electrical characteristics
 
 After trim, over the five corners (min / typ / max: the smallest, the typ corner's and the largest
-value), 1.2 V and 27 C unless stated. CI run of 78c6eec unless stated.
+value), 1.2 V and 27 C unless stated. CI run of 20d510b unless stated.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| frequency after trim | 27 C, 1.2 V | 19.928 | 19.976 | 20.015 | MHz | extracted |
-| largest step between adjacent TR codes | 27 C, 1.2 V | 0.917 | 0.951 | 0.976 | % | extracted |
-| drift, −20 to 85 C | largest \|f(T)/f(27 C) − 1\|, corners | 0.024 | 0.104 | 0.315 | % | extracted |
-| drift, −20 to 85 C | 30 mismatch samples at typ | 0.032 | | 0.230 | % | extracted |
-| curvature of f(T) | quadratic fit | −0.039 | +0.142 | +0.474 | ppm/K² | extracted |
-| supply push, 1.14 → 1.26 V | peak to peak over f(1.2 V), corner's temperature | 0.171 | 0.242 | 0.286 | % | extracted |
-| supply push, 1.14 → 1.26 V | at −20 C and 85 C | 0.152 | 0.215 / 0.255 | 0.301 | % | extracted |
-| enable to clock-ready | EN 50 % to RDY 50 %, f within 1 % after | 1.951 | 2.118 | 2.341 | µs | extracted, with the counter |
-| period error after ready | against the final period | 0.039 | 0.095 | 0.151 | % | extracted |
-| 10 µs supply ramp: ready after VDD = 1.14 V | EN tied high; typ, slow, fast | 1.987 | 2.231 | 2.575 | µs | extracted |
-| brown-out to 0.8 V for 1 µs: ready again | slow, fast | 2.033 | | 2.798 | µs | extracted |
-| enabled supply current | typ only | | 91.25 | | µA | extracted |
-| power-down current | fast, 85 C, 1.26 V | | | 0.624 | µA | extracted |
-| untrimmed f spread | sigma over 30 samples, mid codes | | 2.05 | | % | extracted |
+| frequency after trim | 27 C, 1.2 V | 19.928 | 19.975 | 20.015 | MHz | extracted |
+| largest step between adjacent TR codes | 27 C, 1.2 V | 0.916 | 0.951 | 0.980 | % | extracted |
+| drift, −20 to 85 C | largest \|f(T)/f(27 C) − 1\|, corners | 0.022 | 0.109 | 0.313 | % | extracted |
+| drift, −20 to 85 C | 30 mismatch samples at typ | 0.028 | | 0.252 | % | extracted |
+| curvature of f(T) | quadratic fit | −0.048 | +0.152 | +0.457 | ppm/K² | extracted |
+| supply push, 1.14 → 1.26 V | peak to peak over f(1.2 V), corner's temperature | 0.169 | 0.231 | 0.283 | % | extracted |
+| supply push, 1.14 → 1.26 V | at −20 C and 85 C | 0.154 | 0.206 / 0.258 | 0.299 | % | extracted |
+| enable to clock-ready | EN 50 % to RDY 50 %, f within 1 % after; mid codes | 1.864 | 1.969 | 2.238 | µs | extracted, with the counter |
+| period error after ready | against the final period; mid codes | 0.026 | 0.084 | 0.137 | % | extracted |
+| 10 µs supply ramp: ready after VDD = 1.14 V | EN tied high; typ, slow, fast; mid codes | 1.956 | 2.186 | 2.418 | µs | extracted |
+| brown-out to 0.8 V for 1 µs: ready again | slow, fast; mid codes | 2.080 | | 2.809 | µs | extracted |
+| enabled supply current | typ only | | 92.17 | | µA | extracted |
+| power-down current | fast, 85 C, 1.26 V | | | 0.653 | µA | extracted |
+| untrimmed f spread | sigma over 30 samples, mid codes | | 2.61 | | % | extracted |
 | ring rail V_R | 27 C, mid codes (line bench) | | 0.953 | | V | extracted |
+| supply detector, rising trip | worst of −20/27/85 C, mid codes, quasi-static sweep | 1.0945 | 1.0980 | 1.1015 | V | references and start-up cell, schematic (detector bench) |
+| supply detector, hysteresis | least of −20/27/85 C | 27.0 | 27.5 | 27.5 | mV | same |
+| supply detector, rising trip with mismatch | 30 samples: typ at −20/85 C, slow and fast at 85 C | 1.078 | | 1.116 | V | same (trip bench, a DC sweep of VDD) |
 
-f against temperature after trim, each corner (trim bench, CI run of 78c6eec, extracted):
+f against temperature after trim, each corner (trim bench, CI run of 20d510b, extracted):
 
 ![f against T](plot_f_vs_t.png)
 
@@ -108,17 +112,17 @@ f against supply after trim, each corner, at −20 and 85 C (same run):
 
 | figure | aim | value | source |
 |---|---|---|---|
-| drift at typ, −20 to 85 C | ≤ 0.5 % | 0.104 % | extracted, CI run of 78c6eec |
-| untrimmed f sigma | ≤ 3 % | 2.05 % | extracted, CI run of 78c6eec |
-| period jitter, rms | ≤ 50 ps | 124.8 – 153.2 ps (typ 140.7; unmet) | ESTIMATE (noise bench, extracted, CI run of 78c6eec) |
+| drift at typ, −20 to 85 C | ≤ 0.5 % | 0.109 % | extracted, CI run of 20d510b |
+| untrimmed f sigma | ≤ 3 % | 2.61 % | extracted, CI run of 20d510b |
+| period jitter, rms | ≤ 50 ps | 124.0 – 152.2 ps (typ 139.7; unmet) | ESTIMATE (noise bench, extracted, CI run of 20d510b) |
 
 Period jitter is an **estimate**: ngspice has no periodic noise analysis. The noise bench takes
 .noise of V_R, V_BP and V_BN with the ring held at DC, weights them by the ring's measured gain
 (d ln f/dV of each), and integrates the fractional-frequency noise over 1 kHz to f0/2 with one
 period's sinc² window. The ring's own device noise is not in it. By corner (typ / slow / fast / sf /
-fs): 140.7 / 143.7 / 124.8 / 132.0 / 153.2 ps; V_SG,P's and V_BN's shares are 54 to 85 ps each, V_R's
-14 to 28 ps. Most of it comes from a hump near 1 MHz where the bias loops peak (design notes, "Noise
-estimate"). The kit's rppd resistors make their thermal noise (a lone rppd: 1.000 × 4kTR).
+fs): 139.7 / 142.8 / 124.0 / 131.1 / 152.2 ps; V_SG,P's and V_BN's shares are 53 to 84 ps each, V_R's
+14 to 28 ps (CI run of 20d510b). Most of it comes from a hump near 1 MHz where the bias loops peak
+(design notes, "Noise estimate"). The kit's rppd resistors make their thermal noise (a lone rppd: 1.000 × 4kTR).
 
 ## Behavioural model
 
@@ -127,9 +131,10 @@ temperature, VDD and the codes, as the architecture's delay law with I_N(T, TR),
 V_R(T, VDD) as its terms; its parameters are fitted at each corner from block simulations alone.
 Against the whole circuit (extracted) over −20/27/85 C at the corner's supply, at (SL, TR) = (3, 16),
 (0, 0), (7, 31), (0, 31), (7, 0) and the corner's trimmed pair, its largest frequency error is
-0.146 / 0.219 / 0.321 / 0.146 / 0.163 % at typ / slow / fast / sf / fs (limit 0.5 %; model bench, CI
-run of f1c4b32). Its
-supply current is 1.1 to 2.1 % under the transistors' (the start-up cell is left out). `make model`
+0.147 / 0.221 / 0.321 / 0.149 / 0.164 % at typ / slow / fast / sf / fs (limit 0.5 %; model bench, CI
+run of 20d510b). Its
+supply current is 1.0 to 4.7 % under the transistors' at 27 C (the start-up cell, which draws 2.6 to 2.9 µA
+when done at typ, is left out; same run). `make model`
 sweeps it over −20..85 C in 1 C steps for all 256 code pairs at each corner; after its own trim the
 model's drift is 0.055 / 0.043 / 0.078 / 0.045 / 0.274 % (model figures, `make model` on commit
 1364169 on a clean clone; the plots are from that run).
@@ -141,7 +146,7 @@ model's drift is 0.055 / 0.043 / 0.078 / 0.045 / 0.274 % (model figures, `make m
 ## Clock-ready counter
 
 rtl/clk_ready.sv (SystemVerilog), placed and routed with the stock OpenROAD-flow-scripts platform
-ihp-sg13g2 (flow bench, CI run of 78c6eec): 60 cells, 1,083 µm² of cells in a 100 × 100 µm block,
+ihp-sg13g2 (flow bench, CI run of 20d510b): 60 cells, 1,083 µm² of cells in a 100 × 100 µm block,
 0 router and KLayout DRC violations (density rules on, after the block's own fill: flow/fill.py), and at
 20 MHz with a 5 % derate a setup slack of 13.06 / 14.03 ns and a hold slack of 0.617 / 0.112 ns at
 the library's slow / fast corners. Its Icarus bench: 0 failed checks and no X or Z on CLK or RDY at
@@ -151,9 +156,9 @@ any time after the first clear.
 
 | part | area | source |
 |---|---|---|
-| ring core (five stages, bias mirror, decoupling) | 2,226 µm² | drawn, from the extraction (signoff/ring_core.toml, CI of 78c6eec) |
-| the six other cells | 35,648 µm² | ESTIMATE from device areas (tools/area_estimate.py) |
-| the IP | about 37,900 µm² (0.038 mm²) | drawn core + ESTIMATE, without the wiring between the cells |
+| ring core (five stages, bias mirror, decoupling) | 2,226 µm² | drawn, from the extraction (signoff/ring_core.toml, CI of 20d510b) |
+| the six other cells | 42,930 µm² | ESTIMATE from device areas (tools/area_estimate.py, CI of 20d510b) |
+| the IP | about 45,200 µm² (0.045 mm²) | drawn core + ESTIMATE, without the wiring between the cells |
 
 ![ring core layout](ring_core_layout.png)
 

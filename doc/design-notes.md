@@ -1087,6 +1087,10 @@ the corner, compared with the whole circuit at -20/27/85 C, 1.2 V.
   of 0.5 ns (ready times within 10 ns, errors within 0.03 %; the ramp at slow 90 s of CPU against
   148 s, its first 7 us of low supply having been time points forced by the max step; the start-up
   bench about 9 % less); the trip bench's typ samples run at -20 and 85 C, not 27 C (120 runs).
+  The CI of 20d510b with these still summed 8,039 s: the machine had slowed again while it ran (the
+  same trim run took 5.5 s of CPU at 12:03 and 7.7 to 8.0 s at 13:54, the start-up deck of 094db89
+  110.8 s at 11:55 and 132.1 s at 13:53, nothing else running; the trip bench 3.1 s a run against
+  2.5 s in the CI before). Unmet, on signoff/pending (ci-cpu); the two hours on two cores hold.
 
 ## The kit's rules measured by the project's own script
 
