@@ -4,7 +4,7 @@ suwake_refosc: design review cases
 The project's one table of the design review's cases: D1 to D12 from the review of the plan, D13
 to D15 from the review of the design as built, R1 to R3 from the second review of the plan, and M1
 to M3 from the minor points that the first review folded into the plan (held here in the project's
-own words), and F1 from a fault found later in the built design. Each row gives the failing case, its severity, the fix (or
+own words), and F1 and F2 from faults found later in the built design. Each row gives the failing case, its severity, the fix (or
 the reason for none) and the bench, test or run that covers it. "Owed" names the part of an issue
 that still owes the run; every owed or unmet item also stands on ``signoff/pending``.
 
@@ -166,6 +166,11 @@ Figures name the run that gave them. "signoff run" is ``signoff run signoff/refo
      - Mismatch put the detector's trip above 1.14 V (V_REF's spread, 3.8 V/V).
      - Own reference: npn V_BE tap plus a density-ratio pair offset.
      - ``trip`` bench, 30 samples: rows ``detector_rise_mismatch``, ``detector_regulation_mismatch``.
+   * - F2
+     - major
+     - Supply ramps under 10 us with EN high let RDY rise with f over 1 % off.
+     - Datasheet: EN-tied-high starts need ramps of 10 us or more.
+     - ``ramp`` bench (10 us).
    * - R1
      - binding
      - Trimming only R1 cannot keep the TC once I_REF is a summed current.

@@ -9,7 +9,9 @@ reference current and its PMOS half by a gate voltage: the reference current set
 temperature slope, and a PTAT voltage on the PMOS starving gates, tilted by a 3-bit slope code
 about a 27 C pivot, cancels what is left (dual voltage/current control). A 5-bit code trims the
 reference current. A SystemVerilog counter gates the output until the ring has run 32 cycles
-after enable and start-up.
+after enable and start-up. Start it with EN, or with a supply ramp of 10 µs or more with EN tied
+high: on a faster ramp RDY can rise while the clock is still more than 1 % off, so hold EN low until
+VDD is within its range.
 
 ## Block diagram
 

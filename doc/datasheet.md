@@ -38,11 +38,13 @@ code pins are static: change them only with EN low.
 
 ## Start-up and power-down
 
-- EN rises (or VDD ramps with EN tied high): the start-up cell kicks both self-biased references
-  (the PTAT core and the current reference) and holds UP low until both are up and VDD is above its
-  detector's trip (1.0945 – 1.1015 V, worst of −20/27/85 C at the five corners, 27 – 28 mV
+- EN rises, or VDD ramps in 10 µs or more with EN tied high: the start-up cell kicks both
+  self-biased references (the PTAT core and the current reference) and holds UP low until both are up
+  and VDD is above its detector's trip (1.0945 – 1.1015 V, worst of −20/27/85 C at the five corners, 27 – 28 mV
   hysteresis; over 30 mismatch samples at most 1.110 V at typ and 1.116 V at slow, 85 C, on a
-  quasi-static ramp; CI run of 20d510b). The counter is held clear until UP.
+  quasi-static ramp; CI run of 20d510b). The counter is held clear until UP. A faster supply ramp
+  with EN tied high fails, because RDY can rise while the clock is still more than 1 % off; hold EN
+  low until VDD is within its range.
 - After UP the counter counts 32 ring cycles, then opens a glitch-free gate: CLK follows the ring and
   RDY rises.
 - EN low: every current off, V_R pulled to VSS, CLK and RDY low; EN high from any state restarts
