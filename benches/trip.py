@@ -14,10 +14,10 @@ Prints, in the rows' units:
                   which UP is above VDD/2: the rising trip, at most one step (2 mV) above the true one
                   (an UP that is high already at 0.5 V reads as a rise there)
   vdd_reg_v       the lowest sweep point up to 1.2 V from which V_R and I_N both stay within 0.2 % of
-                  their values at 1.2 V (the detector bench's regulation supply, here from the DC sweep), at most
-                  one step above the true one
+                  their values at 1.2 V (the detector bench's regulation supply, here from the DC
+                  sweep), at most one step above the true one
   reg_margin_mv   the last sweep point with UP low, less vdd_reg_v: UP rises only once the rail and
-                  the bias are in regulation; at most one step under the true margin
+                  the bias are in regulation; at most two steps (4 mV) under the true margin
   vref_v          ptat_gen's V_REF at 1.2 V (the detector does not use it; printed to show the sample)
   cpu_s
 
@@ -27,7 +27,6 @@ early, an UP that has not risen by 1.32 V, or V_R and I_N never within 0.2 %: an
 the command exits non-zero.
 """
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -80,8 +79,6 @@ def figures(v, up, vr, i_n):
     kb = np.nonzero(bad[:i_reg + 1])[0]
     if not len(kb):
         raise spice.SimError(f"V_R and I_N are within {REG_TOL * 100:g} % already at 0 V: the vectors are not the circuit's")
-    if kb[-1] == i_reg:
-        raise spice.SimError(f"V_R or I_N is off its value at {V_REG} V there: the vectors are not the circuit's")
     reg_i = int(kb[-1]) + 1
     return float(v[rise_i]), float(v[reg_i]), float(v[rise_i - 1] - v[reg_i])
 
