@@ -67,33 +67,13 @@ VEC = {"vdd": "v(vdd)", "up": "v(up)", "in": refs.I_N, "vr": "v(xdut.vr)",
 
 
 def deck_body(method):
-    return f"""
-{refs.refs_text()}
-VDD vdd 0 PWL(0 0 {T_UP:g} {V_TOP:g} {T1:g} {V_TOP:g} {T2:g} {V_SWEEP:g} {T3:g} {V_END:g} {T4:g} {V_TOP:g})
-{refs.pins()}
-{refs.INSTANCE}
-{method}
-.save {' '.join(VEC.values())}
-.control
-set filetype=binary
-tran 2u {T4:g} 0 2u
-write out.raw
-.endc"""
+    supply = f"PWL(0 0 {T_UP:g} {V_TOP:g} {T1:g} {V_TOP:g} {T2:g} {V_SWEEP:g} {T3:g} {V_END:g} {T4:g} {V_TOP:g})"
+    return refs.deck_body(supply, method, VEC.values(), f"tran 2u {T4:g} 0 2u")
 
 
 def en_body(vdd, method):
-    return f"""
-{refs.refs_text()}
-VDD vdd 0 {vdd:g}
-{refs.pins(en=f"PWL(0 0 {T_EN:g} 0 {T_EN + 1e-9:g} {vdd:g})")}
-{refs.INSTANCE}
-{method}
-.save v(up)
-.control
-set filetype=binary
-tran 5n {T_EN + T_EN_STOP:g} 0 20n
-write out.raw
-.endc"""
+    return refs.deck_body(f"{vdd:g}", method, ["v(up)"], f"tran 5n {T_EN + T_EN_STOP:g} 0 20n",
+                          en=f"PWL(0 0 {T_EN:g} 0 {T_EN + 1e-9:g} {vdd:g})")
 
 
 def en_one(temp, vdd, name, seed, out):

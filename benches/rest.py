@@ -48,19 +48,8 @@ def deck_body(vdd, held, stop, method, en=None):
     ic = ""
     if held:
         ic = ".ic " + " ".join(f"v({n})={vdd:g}" if v == "vdd" else f"v({n})=0" for n, v in held.items())
-    return f"""
-{refs.refs_text()}
-VDD vdd 0 {vdd:g}
-{refs.pins(en=en)}
-{refs.INSTANCE}
-{ic}
-{method}
-.save {' '.join(VEC.values())} {' '.join(f"v({n})" for n in CASES["all"])}
-.control
-set filetype=binary
-tran 5n {stop:g} 0 20n
-write out.raw
-.endc"""
+    saves = [*VEC.values(), *(f"v({n})" for n in CASES["all"])]
+    return refs.deck_body(f"{vdd:g}", f"{ic}\n{method}", saves, f"tran 5n {stop:g} 0 20n", en=en)
 
 
 def run(case, held, stop, c, name, seed, out, en=None):

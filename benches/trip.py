@@ -26,7 +26,6 @@ points near 0.13 V did so at reltol 1e-4) is run again with the next option set;
 early, an UP that has not risen by 1.32 V, or V_R and I_N never within 0.2 %: an error, and
 the command exits non-zero.
 """
-import argparse
 import sys
 from pathlib import Path
 
@@ -45,18 +44,7 @@ VEC = {"up": "v(up)", "vr": "v(xdut.vr)", "in": refs.I_N, "vref": "v(xdut.vref)"
 
 
 def deck_body(options):
-    return f"""
-{refs.refs_text()}
-VDD vdd 0 {V_REG:g}
-{refs.pins()}
-{refs.INSTANCE}
-{options}
-.save {' '.join(VEC.values())}
-.control
-set filetype=binary
-dc VDD 0 {V_TOP:g} {STEP:g}
-write out.raw
-.endc"""
+    return refs.deck_body(f"{V_REG:g}", options, VEC.values(), f"dc VDD 0 {V_TOP:g} {STEP:g}")
 
 
 def figures(v, up, vr, i_n):
@@ -84,16 +72,17 @@ def figures(v, up, vr, i_n):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="supply detector: rising trip on a quasi-static ramp")
-    ap.add_argument("--corner", default=None)
-    ap.add_argument("--seed", type=int, default=None)
-    ap.add_argument("--temp", type=float, default=None)
-    ap.add_argument("--dir", default=None)
-    a = ap.parse_args(argv)
-    rest = [x for pair in (("--corner", a.corner), ("--seed", a.seed), ("--dir", a.dir)) if pair[1] is not None
-            for x in (pair[0], str(pair[1]))]
-    name, c, seed, out = spice.bench_corner(rest, "supply detector: rising trip on a quasi-static ramp")
-    temp = a.temp if a.temp is not None else c["temp"]
+    argv = list(sys.argv[1:] if argv is None else argv)
+    temp = None
+    if "--temp" in argv:          # standalone only: under signoff the row's `at` sets SIGNOFF_TEMP
+        i = argv.index("--temp")
+        if i + 1 >= len(argv):
+            raise ValueError("--temp needs a temperature in C")
+        temp = float(argv[i + 1])
+        del argv[i:i + 2]
+    name, c, seed, out = spice.bench_corner(argv, "trip bench: supply detector's rising trip on a quasi-static ramp "
+                                                  "([--temp C])")
+    temp = c["temp"] if temp is None else temp
     tag = f"{'m' if temp < 0 else ''}{abs(temp):g}c"
     for k, options in enumerate(OPTIONS):
         folder = out / f"trip_{tag}" if k == 0 else out / f"trip_{tag}_f{k}"

@@ -72,6 +72,24 @@ def pins(sl=3, tr=16, en=None):
 
 
 INSTANCE = f"XDUT vdd 0 en sl0 sl1 sl2 tr0 tr1 tr2 tr3 tr4 up {SUBCKT}"
+
+
+def deck_body(supply, options, saves, analysis, en=None):
+    """The body of one run of INSTANCE (the detector, rest and trip benches): VDD's source value,
+    the option lines (with any .ic), the vectors to save, the analysis line; EN's waveform as in
+    pins(); the vectors go to the binary raw file out.raw."""
+    return f"""
+{refs_text()}
+VDD vdd 0 {supply}
+{pins(en=en)}
+{INSTANCE}
+{options}
+.save {' '.join(saves)}
+.control
+set filetype=binary
+{analysis}
+write out.raw
+.endc"""
 # I_N (A) and the start-up cell's current (A) as saved vectors of a run of INSTANCE
 I_N = "@n.xdut.xmnd.nsg13_lv_nmos[ids]"
 I_SU = "i(v.xdut.vsu)"
