@@ -29,7 +29,7 @@ VDD is within its range.
 | ptat_gen | npn13G2 1:8 PTAT core; V_REF ≈ 0.358 V from a star of its own (+0.19 mV/K); V_BPU = V_REF tilted by the slope code SL about 27 C |
 | opamp | two-stage Miller buffer V_BPU → V_BP (PMOS starving gates) |
 | iref | PTAT Widlar current summed with V_GS/R2 of a weak-inversion NMOS (which tracks the MOS corner against the ring); TR sets R1 and R2 through one two-piece network |
-| startup | level-sensitive kick of both self-biased cores; UP when both are up and VDD is above a detector that compares a divider of VDD with a tap on two npn V_BE, its pair offset cancelling their slope (rises at 1.089 to 1.1015 V over the corners and −20..85 C, at most 1.116 V over the mismatch samples; 28 mV hysteresis) |
+| startup | level-sensitive kick of both self-biased cores; UP when both are up and VDD is above a detector that compares a divider of VDD with a tap on two npn V_BE, its pair offset cancelling their slope (rises at 1.089 to 1.1015 V over the corners and −20..85 C, at most 1.116 V over the mismatch samples; 28 mV hysteresis; CI of 20d510b) |
 | fvf_reg | folded flipped-voltage follower: V_R = V_REF + V_SG of a replica of the starving PMOS, 0.950 V at typ |
 | ring_core | five starved stages, NMOS bias mirror, V_BP and V_BN decoupling (the drawn core; simulated from its extraction) |
 | lvl_shift | squaring buffer on V_R and a cross-coupled shifter to VDD, with edge-rate capacitors: CLK_RAW |

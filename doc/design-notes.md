@@ -215,6 +215,13 @@ commit named in signoff/pending.
   (ff_cold, ff_hot_lowv), 1.1004 V (ss_hot) and 1.0919 V (ss_bcs), 12.7 mV or more above the
   regulation supply; at ss_bcs the 1 ms ramp still ends with a reference out of band.
 
+- **The trip bench's DC sweep fell back to a transient operating point at slow, -20 C** (the
+  supply-detector issue). Sweeping VDD from 0 V, the solution near 0.13 V failed gmin and source
+  stepping and ngspice took a transient operating point (which voids a run) at reltol 1e-4: on the
+  circuit of 094db89 without rshunt, on the mended one even with it. Fix: rshunt = 1e12 (1 pA/V to ground, as in the rest bench) and
+  reltol 1e-3 first; a sweep that still falls back runs again at reltol 1e-4, then with gmin 1e-10
+  (benches/trip.py). On the 150 runs of the supply-detector issue none needed the fallback.
+
 ## ring_core
 
 - **First cut slow.** Load caps of 2.5 µm × 2 µm per gate gave 18.40 MHz on ideal 5 µA bias
@@ -855,7 +862,7 @@ detector bench (references and start-up cell alone, slow sweep, -20/27/85 C) unl
   V_N = 0.2585 V_BE of two npn diodes (QD0, QD1, fed by an SP copy, MDQ) tapped by RG1/RG2, and
   the pair's offset n V_T ln 32 from the current-density ratio (MC1 eight fingers of MC2's 16u/1u,
   MC3:MC4 = 1:4): 108 mV at 27 C, +0.36 mV/K, within 0.1 mV over the five MOS corners (DC runs of
-  the pair alone), against V_N's -0.35 mV/K. After (trip bench on the circuit of this entry): sigma
+  the pair alone), against V_N's -0.35 mV/K. After (trip bench, 150 runs, on bbdb136): sigma
   6.6 to 9.5 mV, rise 1.078 to 1.110 V at typ, up to 1.116 V at slow and 1.108 V at fast, 85 C; the
   rise stays 2 mV or more above the regulation supply on every sample. The trip's mismatch at typ,
   27 C, split by device (mismatch on one group at a time): mirror MC3/MC4 4.6 mV, pair 2.6, V_N's
