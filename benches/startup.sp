@@ -35,8 +35,9 @@ ADAC [d_clko d_rdy] [clk rdy] dac_l
 RCLK clk 0 1meg
 RRDY rdy 0 1meg
 .options method=trap reltol=1e-3
-* 1 ns max step: t_ready and ready_err_pct within 2 ns and 0.03 % of a 0.5 ns run at the five corners
-* (signoff sim on the commit that set it), for about 9 % less CPU (CI's CPU budget, design notes).
+* 1 ns max step: t_ready and ready_err_pct within 2.2 ns and 0.033 % of a 0.5 ns run at the five
+* corners (signoff sim on bbdb136, the step changed), for about 9 % less CPU (CI's CPU budget, design
+* notes).
 .save v(clk) v(rdy) v(en) v(clk_raw) v(up) i(VDD) v(xdut.vref) v(xdut.vr) v(xdut.ibn)
 .control
 set wr_singlescale

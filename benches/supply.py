@@ -42,10 +42,11 @@ PLATEAUS = [0.80, 0.85, 0.90, 0.95, 1.00, 1.05, 1.10, 1.14]
 T_PLATEAU, T_FIRST, T_LAST, T_STEP, T_MEAS = 0.6e-6, 1.0e-6, 1.0e-6, 50e-9, 0.25e-6
 
 # Max step of the runs: 1 ns. The ring's period is then within about 0.03 % (trim bench notes), far
-# inside these rows' 1 % and microsecond limits: against 0.5 ns, the ready times moved 1 to 10 ns
+# inside these rows' 1 % and microsecond limits: against 0.5 ns, the ready times moved 1 to 11 ns
 # (ramp at slow 2.4184 / 2.4173 us, brown-out at slow 2.8089 / 2.8071 us) and the largest plateau
-# error 0.01 % (fast), and the ramp, whose first 7 us of low supply were all time points forced by the
-# max step, took 90 s of CPU at slow instead of 148 s (signoff sim, one job; CI's CPU budget).
+# error 0.013 % (fast), and the ramp, whose first 7 us of low supply were all time points forced by
+# the max step, took 90 s of CPU at slow instead of 148 s (signoff sim on bbdb136, the step changed,
+# one job; CI's CPU budget).
 MAX_STEP = "1n"
 
 # The clock-ready counter (rtl/clk_ready.sv, built by 'make rtl'), as in benches/startup.sp: one

@@ -1091,7 +1091,7 @@ the corner, compared with the whole circuit at -20/27/85 C, 1.2 V.
   alone against 245.4 s measured the same way on f1c4b32. Fixes, each measured: CI runs `signoff run -j 2`, as the
   budget's two-core machine would (trim at typ and slow 309.0 and 335.7 s with two jobs against
   337.8 and 379.0 s with four); the supply benches and the start-up bench step at most 1 ns instead
-  of 0.5 ns (ready times within 10 ns, errors within 0.03 %; the ramp at slow 90 s of CPU against
+  of 0.5 ns (ready times within 11 ns, errors within 0.033 %; the ramp at slow 90 s of CPU against
   148 s, its first 7 us of low supply having been time points forced by the max step; the start-up
   bench about 9 % less); the trip bench's typ samples run at -20 and 85 C, not 27 C (120 runs).
   The CI of 20d510b with these still summed 8,039 s: the machine had slowed again while it ran (the
